@@ -1,0 +1,412 @@
+package require Tcl 8.6
+package provide measure 1.0
+
+namespace eval measure {
+    namespace export read_table column crossings diff_crossings match delays missing \
+        duty lock_index coarse_lock pp mean worst static_error jitter_pp \
+        ck_replica_errors ck_output_delays figure
+}
+
+# NUMBERS
+
+# Only plain decimal numbers are accepted. Tcl's own [string is double] also passes
+# nan, inf, hex and octal forms, and none of those may turn into a figure.
+proc measure::Number {token what} {
+    if {$token eq "missing"} {
+        error "measure: $what: an edge is missing"
+    }
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]
+            || [scan $token %g value] != 1 || !(abs($value) < Inf)} {
+        error "measure: $what: \"$token\" is not a finite number"
+    }
+    return $value
+}
+
+proc measure::Numbers {values what} {
+    if {[llength $values] == 0} {
+        error "measure: $what: empty list"
+    }
+    set result {}
+    foreach value $values {
+        lappend result [Number $value $what]
+    }
+    return $result
+}
+
+proc measure::Ascending {values what} {
+    set values [Numbers $values $what]
+    set previous [lindex $values 0]
+    foreach value $values {
+        if {$value < $previous} {
+            error "measure: $what: times go backwards at $value"
+        }
+        set previous $value
+    }
+    return $values
+}
+
+proc measure::Direction {direction} {
+    if {$direction ni {rise fall both}} {
+        error "measure: direction must be rise, fall or both, not \"$direction\""
+    }
+}
+
+# TABLES
+
+proc measure::read_table {path {required {}}} {
+    if {[catch {open $path r} channel]} {
+        error "measure: cannot read $path: $channel"
+    }
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set names {}
+    set rows 0
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] == 0} {
+            continue
+        }
+
+        # header
+        if {[llength $names] == 0} {
+            foreach name $tokens {
+                if {![catch {Number $name header}]} {
+                    error "measure: $path: first line is not a header of names (wrdata needs wr_vecnames)"
+                }
+                if {$name in $names} {
+                    error "measure: $path: column $name appears twice (wrdata needs wr_singlescale)"
+                }
+                lappend names $name
+            }
+            set columns [lrepeat [llength $names] {}]
+            continue
+        }
+
+        # data row
+        if {[llength $tokens] != [llength $names]} {
+            error "measure: $path line $lineNumber: [llength $tokens] fields, header has [llength $names]"
+        }
+        set index 0
+        foreach token $tokens {
+            lset columns $index end+1 [Number $token "$path line $lineNumber"]
+            incr index
+        }
+        incr rows
+    }
+
+    if {[llength $names] == 0} {
+        error "measure: $path: empty file"
+    }
+    if {$rows == 0} {
+        error "measure: $path: header but no data rows"
+    }
+
+    set table [dict create]
+    foreach name $names values $columns {
+        dict set table $name $values
+    }
+    foreach name $required {
+        column $table $name
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column \"$name\" (have: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# EDGES
+
+# Returns {time rise|fall} events in time order. With hysteresis the signal must pass
+# level +- hysteresis/2 before an edge counts, and the edge is placed at the last crossing
+# of the level itself. A trace that starts inside that band gives no edge until it
+# leaves the band, to avoid inventing an edge at time zero.
+proc measure::Events {times values level hysteresis} {
+    set times [Ascending $times crossings]
+    set values [Numbers $values crossings]
+    if {[llength $times] != [llength $values]} {
+        error "measure: crossings: [llength $times] times but [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "measure: crossings: need at least two samples"
+    }
+    set level [Number $level crossings]
+    set hysteresis [Number $hysteresis crossings]
+    if {$hysteresis < 0} {
+        error "measure: crossings: negative hysteresis $hysteresis"
+    }
+    set upper [expr {$level + $hysteresis / 2.0}]
+    set lower [expr {$level - $hysteresis / 2.0}]
+
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    if {$v0 >= $upper} {
+        set state high
+    } elseif {$hysteresis > 0 ? $v0 <= $lower : $v0 < $level} {
+        set state low
+    } else {
+        set state band
+    }
+
+    set events {}
+    set rise {}
+    set fall {}
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$v0 < $level && $v1 >= $level} {
+            set rise [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        } elseif {$v0 >= $level && $v1 < $level} {
+            set fall [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+
+        if {$state ne "high" && $v1 >= $upper} {
+            if {$state eq "low"} {
+                lappend events [list $rise rise]
+            }
+            set state high
+        } elseif {$state ne "low" && ($hysteresis > 0 ? $v1 <= $lower : $v1 < $level)} {
+            if {$state eq "high"} {
+                lappend events [list $fall fall]
+            }
+            set state low
+        }
+
+        set t0 $t1
+        set v0 $v1
+    }
+    return $events
+}
+
+proc measure::crossings {times values level direction {hysteresis 0}} {
+    Direction $direction
+    set result {}
+    foreach event [Events $times $values $level $hysteresis] {
+        lassign $event time kind
+        if {$direction eq "both" || $direction eq $kind} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+proc measure::diff_crossings {times a b direction {hysteresis 0}} {
+    set a [Numbers $a diff_crossings]
+    set b [Numbers $b diff_crossings]
+    if {[llength $a] != [llength $b]} {
+        error "measure: diff_crossings: traces differ in length"
+    }
+    set difference [lmap x $a y $b {expr {$x - $y}}]
+    return [crossings $times $difference 0 $direction $hysteresis]
+}
+
+# PAIRING
+
+# An edge pairs with a reference edge when it lies strictly within half a period of it.
+# Ties go to the earlier edge.
+proc measure::match {reference edges period} {
+    set reference [Ascending $reference match]
+    if {[llength $edges]} {
+        set edges [Ascending $edges match]
+    }
+    set period [Number $period match]
+    if {$period <= 0} {
+        error "measure: match: period must be positive"
+    }
+    set half [expr {$period / 2.0}]
+
+    set pairs {}
+    set first 0
+    set count [llength $edges]
+    foreach time $reference {
+        while {$first < $count && [lindex $edges $first] - $time <= -$half} {
+            incr first
+        }
+        set best missing
+        for {set i $first} {$i < $count} {incr i} {
+            set delay [expr {[lindex $edges $i] - $time}]
+            if {$delay >= $half} {
+                break
+            }
+            if {$best eq "missing" || abs($delay) < abs($best)} {
+                set best $delay
+            }
+        }
+        lappend pairs [list $time $best]
+    }
+    return $pairs
+}
+
+proc measure::delays {pairs} {
+    return [lmap pair $pairs {lindex $pair 1}]
+}
+
+proc measure::missing {pairs} {
+    set result {}
+    foreach pair $pairs {
+        lassign $pair time delay
+        if {$delay eq "missing"} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+# DUTY CYCLE
+
+# One cycle runs from a rise to the next rise. Rises and falls alternate by construction.
+proc measure::duty {times values level {hysteresis 0}} {
+    set events [Events $times $values $level $hysteresis]
+    while {[llength $events] && [lindex $events 0 1] ne "rise"} {
+        set events [lrange $events 1 end]
+    }
+
+    set cycles {}
+    for {set i 0} {$i + 2 < [llength $events]} {incr i 2} {
+        set rise [lindex $events $i 0]
+        set fall [lindex $events $i+1 0]
+        set next [lindex $events $i+2 0]
+        lappend cycles [expr {100.0 * ($fall - $rise) / ($next - $rise)}]
+    }
+    if {[llength $cycles] == 0} {
+        error "measure: duty: no complete cycle (fewer than two rises)"
+    }
+    return [dict create cycles $cycles mean [mean $cycles]]
+}
+
+# STATISTICS
+
+proc measure::pp {values} {
+    set values [Numbers $values pp]
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+proc measure::mean {values} {
+    set values [Numbers $values mean]
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Ties keep the earlier value.
+proc measure::worst {values} {
+    set values [Numbers $values worst]
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# LOCK
+
+# A missing edge counts as out of tolerance.
+proc measure::lock_index {errors tolerance} {
+    set tolerance [Number $tolerance lock_index]
+    if {$tolerance < 0} {
+        error "measure: lock_index: negative tolerance"
+    }
+    if {[llength $errors] == 0} {
+        error "measure: lock_index: empty list"
+    }
+    set inside {}
+    foreach value $errors {
+        lappend inside [expr {$value ne "missing" && abs([Number $value lock_index]) <= $tolerance}]
+    }
+
+    set index -1
+    for {set i [expr {[llength $inside] - 1}]} {$i >= 0 && [lindex $inside $i]} {incr i -1} {
+        set index $i
+    }
+    return $index
+}
+
+# Cycles are the lock edge index less the fractional edge position of start_time.
+# The lock edge is never taken before start_time.
+proc measure::coarse_lock {ck_edges errors start_time tolerance} {
+    set ck_edges [Ascending $ck_edges coarse_lock]
+    set count [llength $ck_edges]
+    if {$count < 2} {
+        error "measure: coarse_lock: need at least two CK edges"
+    }
+    if {[llength $errors] != $count} {
+        error "measure: coarse_lock: $count CK edges but [llength $errors] errors"
+    }
+    set start_time [Number $start_time coarse_lock]
+
+    set lock [lock_index $errors $tolerance]
+    if {$lock < 0} {
+        return -1
+    }
+
+    set first 0
+    while {$first < $count && [lindex $ck_edges $first] < $start_time} {
+        incr first
+    }
+    if {$first == $count} {
+        error "measure: coarse_lock: start_time lies after the last CK edge"
+    }
+    if {$lock < $first} {
+        set lock $first
+    }
+
+    set left [expr {$first == 0 ? 0 : $first - 1}]
+    set t0 [lindex $ck_edges $left]
+    set t1 [lindex $ck_edges $left+1]
+    if {$t1 <= $t0} {
+        error "measure: coarse_lock: CK edges repeat at $t0"
+    }
+    set position [expr {$left + ($start_time - $t0) / ($t1 - $t0)}]
+    return [expr {$lock - $position}]
+}
+
+# LOOP FIGURES
+
+proc measure::ck_replica_errors {times ck ckb outp outn period {hysteresis 0}} {
+    set reference [diff_crossings $times $ck $ckb rise $hysteresis]
+    set replica [diff_crossings $times $outp $outn rise $hysteresis]
+    return [match $reference $replica $period]
+}
+
+proc measure::ck_output_delays {times ck ckb dllclkt supply period {hysteresis 0}} {
+    set reference [diff_crossings $times $ck $ckb rise $hysteresis]
+    set supply [Number $supply ck_output_delays]
+    set output [crossings $times $dllclkt [expr {$supply / 2.0}] rise $hysteresis]
+    return [match $reference $output $period]
+}
+
+proc measure::static_error {errors tolerance} {
+    set lock [lock_index $errors $tolerance]
+    if {$lock < 0} {
+        error "measure: static_error: the error never stays within tolerance"
+    }
+    return [mean [lrange $errors $lock end]]
+}
+
+proc measure::jitter_pp {errors delays tolerance} {
+    if {[llength $errors] != [llength $delays]} {
+        error "measure: jitter_pp: [llength $errors] errors but [llength $delays] delays"
+    }
+    set lock [lock_index $errors $tolerance]
+    if {$lock < 0} {
+        error "measure: jitter_pp: the error never stays within tolerance"
+    }
+    return [pp [lrange $delays $lock end]]
+}
+
+# OUTPUT
+
+proc measure::figure {name value {scale 1} {template %.6g}} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "measure: figure: bad name \"$name\""
+    }
+    set value [expr {[Number $value $name] * [Number $scale $name]}]
+    return "$name = [format $template $value]"
+}

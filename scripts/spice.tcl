@@ -1,0 +1,94 @@
+package require Tcl 8.6
+package provide spice 1.0
+
+# Runs generated ngspice decks inside a signoff bench folder.
+namespace eval spice {
+    variable folder [pwd]
+    variable header ""
+    variable netlist ""
+    variable root [pwd]
+}
+
+proc spice::setup {} {
+    variable folder
+    variable header
+    variable netlist
+    variable root
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "spice: $name is not set; run this bench through signoff (make bench, make loop)"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set root [pwd]
+    foreach file [list $header $netlist] {
+        if {![file readable $file]} {
+            error "spice: cannot read $file"
+        }
+    }
+}
+
+# Writes NAME.sp with the corner's models and the cells and starts ngspice on it in the background.
+proc spice::start {name title body} {
+    variable folder
+    variable header
+    variable netlist
+    variable root
+    variable started
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle $title
+    puts $handle ".include \"$header\""
+    puts $handle ".include \"$netlist\""
+    puts $handle [string map [list @ROOT@ $root] $body]
+    puts $handle ".end"
+    close $handle
+
+    set done [file join $folder $name.status]
+    file delete -force $done
+    set log [file join $folder $name.log]
+    exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1; echo \$? > '$done'" &
+    dict set started $name [clock milliseconds]
+}
+
+# Waits for a started deck and returns {log-text seconds}; a crash, an error line or a failed measure is an error.
+proc spice::finish {name} {
+    variable folder
+    variable started
+    set done [file join $folder $name.status]
+    while {![file exists $done] || [file size $done] == 0} {
+        after 250
+    }
+    set seconds [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
+    set handle [open $done]
+    set status [string trim [read $handle]]
+    close $handle
+    set log [file join $folder $name.log]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status ne "0"} {
+        error "spice: $name: ngspice exited with $status, see $log"
+    }
+    foreach pattern {{(?n)^Error[: ].*$} {(?n)^.*simulation\(s\) aborted.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^\s*\.meas.*failed!?\s*$}} {
+        if {[regexp $pattern $text line]} {
+            error "spice: $name: [string trim $line] (see $log)"
+        }
+    }
+    return [list $text $seconds]
+}
+
+proc spice::run {name title body} {
+    start $name $title $body
+    return [finish $name]
+}
+
+# The value of "name = number" in a log; an absent or non-numeric one is an error.
+proc spice::value {text name} {
+    if {![regexp "(?n)^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)" $text -> number]} {
+        error "spice: no figure $name in the log"
+    }
+    return [measure::Number $number $name]
+}

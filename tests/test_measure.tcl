@@ -1,0 +1,208 @@
+#!/usr/bin/env tclsh
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+set cases [file join $here cases]
+
+# HARNESS
+
+set passed 0
+set failed 0
+
+proc pass {name} {
+    incr ::passed
+    puts "PASS $name"
+}
+
+proc fail {name why} {
+    incr ::failed
+    puts "FAIL $name: $why"
+}
+
+# Numbers compare within the tolerance, words and nested lists element by element.
+proc same {got expected tolerance} {
+    if {[llength $got] != [llength $expected]} {
+        return 0
+    }
+    if {[llength $got] == 1 && [lindex $got 0] eq $got && [lindex $expected 0] eq $expected} {
+        if {[string is double -strict $got] && [string is double -strict $expected]} {
+            return [expr {abs($got - $expected) <= $tolerance}]
+        }
+        return [expr {$got eq $expected}]
+    }
+    foreach a $got b $expected {
+        if {![same $a $b $tolerance]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc expect {name script expected {tolerance 0}} {
+    if {[catch {uplevel 1 $script} result]} {
+        fail $name "raised: $result"
+    } elseif {![same $result $expected $tolerance]} {
+        fail $name "got {$result}, expected {$expected}"
+    } else {
+        pass $name
+    }
+}
+
+proc expect_error {name script pattern} {
+    if {![catch {uplevel 1 $script} result]} {
+        fail $name "no error, returned {$result}"
+    } elseif {![string match $pattern $result]} {
+        fail $name "wrong error: $result"
+    } else {
+        pass $name
+    }
+}
+
+set fs 1e-15
+set exact 1e-9
+
+# TABLE FROM FILE
+
+# 800 MHz CK/CKB about 0.75 V, CK-CKB rising at 260 ps + k*1250 ps. DLLCLKT (0 to 1.8 V)
+# rises 310 ps after CK and is high 500 ps of 1250 (40%). OUTP-OUTN rises 40 ps before CK.
+# A table that fails to load leaves the names empty, so the cases below fail one by one
+# rather than stopping the file before its count is printed.
+lassign {} table time ck ckb dllclkt outp outn
+if {[catch {
+    set table [measure::read_table [file join $cases measure_clock.dat]]
+    set time [measure::column $table time]
+    set ck [measure::column $table v(ck)]
+    set ckb [measure::column $table v(ckb)]
+    set dllclkt [measure::column $table v(dllclkt)]
+    set outp [measure::column $table v(outp)]
+    set outn [measure::column $table v(outn)]
+} message]} {
+    fail table_load $message
+}
+set ck_rises {260e-12 1510e-12 2760e-12 4010e-12 5260e-12}
+
+expect table_columns {dict keys $table} {time v(ck) v(ckb) v(dllclkt) v(outp) v(outn)}
+expect table_rows {llength $time} 251
+expect table_sample {list [lindex $time 22] [lindex $dllclkt 22]} {550e-12 0.54} $fs
+expect table_required {dict size [measure::read_table [file join $cases measure_clock.dat] {time v(ck)}]} 6
+
+# BAD INPUT
+
+expect_error missing_file {measure::read_table [file join $cases measure_absent.dat]} "*cannot read*"
+expect_error missing_column {measure::column $table v(dllclkb)} "*no column \"v(dllclkb)\"*"
+expect_error missing_required_column {
+    measure::read_table [file join $cases measure_clock.dat] {time v(fb)}
+} "*no column \"v(fb)\"*"
+expect_error garbled_nan {measure::read_table [file join $cases measure_bad_nan.dat]} "*line 3*\"nan\" is not a finite number"
+expect_error garbled_inf {measure::read_table [file join $cases measure_bad_inf.dat]} "*\"inf\" is not a finite number"
+expect_error garbled_token {measure::read_table [file join $cases measure_bad_garbled.dat]} "*\"9.0000e-0l\" is not a finite number"
+expect_error ragged_row {measure::read_table [file join $cases measure_bad_ragged.dat]} "*line 3: 1 fields, header has 2"
+expect_error empty_file {measure::read_table [file join $cases measure_bad_empty.dat]} "*empty file"
+expect_error header_only {measure::read_table [file join $cases measure_bad_header_only.dat]} "*no data rows"
+expect_error duplicate_column {measure::read_table [file join $cases measure_bad_duplicate.dat]} "*appears twice*"
+expect_error no_header {measure::read_table [file join $cases measure_bad_no_header.dat]} "*not a header*"
+expect_error garbled_list {measure::pp {1 2 0x10}} "*\"0x10\" is not a finite number"
+
+# CROSSINGS
+
+# Trapezoid 0 to 1.8 V, 100 ps rise from 100 ps, 300 ps fall from 600 ps (times in ps).
+set trapezoid_t {0 100 200 600 900 1000}
+set trapezoid_v {0 0 1.8 1.8 0 0}
+
+expect trapezoid_rise {measure::crossings $trapezoid_t $trapezoid_v 0.9 rise} 150 $exact
+expect trapezoid_fall {measure::crossings $trapezoid_t $trapezoid_v 0.9 fall} 750 $exact
+expect trapezoid_both {measure::crossings $trapezoid_t $trapezoid_v 0.9 both} {150 750} $exact
+expect trapezoid_quarter {measure::crossings $trapezoid_t $trapezoid_v 0.45 both} {125 825} $exact
+expect_error bad_direction {measure::crossings $trapezoid_t $trapezoid_v 0.9 rising} "*rise, fall or both*"
+expect_error times_backwards {measure::crossings {0 200 100} {0 1 0} 0.5 rise} "*backwards*"
+
+# Ringing about 0.9 V on both edges. Without hysteresis every pass counts, with a 0.4 V
+# band only the last pass of each edge does.
+set ringing_t {0 100 150 200 300 600 650 700 800 1000}
+set ringing_v {0 0 1.0 0.8 1.8 1.8 0.8 1.0 0 0}
+
+expect ringing_rise_raw {measure::crossings $ringing_t $ringing_v 0.9 rise} {145 210 675} $exact
+expect ringing_fall_raw {measure::crossings $ringing_t $ringing_v 0.9 fall} {175 645 710} $exact
+expect ringing_rise_hysteresis {measure::crossings $ringing_t $ringing_v 0.9 rise 0.4} 210 $exact
+expect ringing_fall_hysteresis {measure::crossings $ringing_t $ringing_v 0.9 fall 0.4} 710 $exact
+expect start_inside_band {measure::crossings {0 100 200} {0.85 1.8 0} 0.9 both 0.4} 150 $exact
+
+expect ck_diff_rise {measure::diff_crossings $time $ck $ckb rise} $ck_rises $fs
+expect ck_diff_fall {measure::diff_crossings $time $ck $ckb fall} {885e-12 2135e-12 3385e-12 4635e-12 5885e-12} $fs
+expect ck_diff_swapped {measure::diff_crossings $time $ckb $ck fall} $ck_rises $fs
+expect dllclkt_rise {measure::crossings $time $dllclkt 0.9 rise} {570e-12 1820e-12 3070e-12 4320e-12 5570e-12} $fs
+
+# DELAY AND ERROR
+
+expect output_delay_positive {
+    measure::delays [measure::ck_output_delays $time $ck $ckb $dllclkt 1.8 1.25e-9]
+} {310e-12 310e-12 310e-12 310e-12 310e-12} $fs
+expect output_delay_reference {
+    lmap pair [measure::ck_output_delays $time $ck $ckb $dllclkt 1.8 1.25e-9] {lindex $pair 0}
+} $ck_rises $fs
+expect replica_error_negative {
+    measure::delays [measure::ck_replica_errors $time $ck $ckb $outp $outn 1.25e-9]
+} {-40e-12 -40e-12 -40e-12 -40e-12 -40e-12} $fs
+
+expect match_missing {measure::match {0 1000 2000 3000} {1100 1900 2400 3050} 1000} \
+    {{0 missing} {1000 100} {2000 -100} {3000 50}} $exact
+expect missing_list {measure::missing [measure::match {0 1000 2000 3000} {1100 1900 2400 3050} 1000]} 0
+expect match_nearest_early {measure::match 1000 {900 1300} 1000} {{1000 -100}} $exact
+expect match_nearest_late {measure::match 1000 {700 1100} 1000} {{1000 100}} $exact
+expect match_tie_earlier {measure::match 1000 {900 1100} 1000} {{1000 -100}} $exact
+expect match_half_period_late {measure::match 1000 {1490 1510} 1000} {{1000 490}} $exact
+expect match_half_period_early {measure::match 1000 {490 510} 1000} {{1000 -490}} $exact
+expect match_beyond_half_period {measure::match 1000 {400 1600} 1000} {{1000 missing}}
+expect match_no_edges {measure::match {0 1000} {} 1000} {{0 missing} {1000 missing}}
+expect_error match_zero_period {measure::match {0 1000} {10 1010} 0} "*period must be positive"
+
+# DUTY CYCLE
+
+expect duty_forty {measure::duty $time $dllclkt 0.9} {cycles {40 40 40 40} mean 40} 1e-6
+expect duty_unequal {
+    measure::duty {0 95 105 395 405 1095 1105 1595 1605 2095 2105 2200} {0 0 1 1 0 0 1 1 0 0 1 1} 0.5
+} {cycles {30 50} mean 40} $exact
+expect_error duty_one_rise {measure::duty $trapezoid_t $trapezoid_v 0.9} "*no complete cycle*"
+
+# STATISTICS
+
+expect pp_max_first {measure::pp {4 -2 1}} 6 $exact
+expect pp_min_first {measure::pp {-2 1 4}} 6 $exact
+expect worst_negative_last {measure::worst {3 -7}} -7 $exact
+expect worst_negative_first {measure::worst {-7 3}} -7 $exact
+expect worst_positive_last {measure::worst {-3 7}} 7 $exact
+expect worst_positive_first {measure::worst {7 -3}} 7 $exact
+expect mean_known {measure::mean {1 2 6}} 3 $exact
+expect_error mean_empty {measure::mean {}} "*empty list"
+expect_error pp_missing_edge {measure::pp {1 missing 3}} "*an edge is missing"
+
+# LOCK
+
+expect lock_dips_out {measure::lock_index {40 30 10 -5 30 20 -10 5} 25} 5
+expect lock_never {measure::lock_index {10 30} 25} -1
+expect lock_from_start {measure::lock_index {10 -20 0} 25} 0
+expect lock_at_tolerance {measure::lock_index {30 25 -25} 25} 1
+expect lock_missing_edge {measure::lock_index {missing 10 missing 5} 25} 3
+expect_error lock_empty {measure::lock_index {} 25} "*empty list"
+expect_error lock_garbled {measure::lock_index {30 nan 10} 25} "*\"nan\" is not a finite number"
+
+set ck_edges {0 1250 2500 3750 5000 6250}
+expect coarse_lock_known {measure::coarse_lock $ck_edges {300 200 40 10 -5 8} 625 75} 1.5 $exact
+expect coarse_lock_dip {measure::coarse_lock $ck_edges {300 50 100 20 -10 5} 625 75} 2.5 $exact
+expect coarse_lock_before_start {measure::coarse_lock $ck_edges {10 10 10 10 10 10} 625 75} 0.5 $exact
+expect coarse_lock_never {measure::coarse_lock $ck_edges {300 200 100 90 80 100} 625 75} -1
+expect_error coarse_lock_lengths {measure::coarse_lock $ck_edges {300 10} 625 75} "*6 CK edges but 2 errors"
+
+set errors {300 100 20 -10 10 0}
+expect static_error_known {measure::static_error $errors 25} 5 $exact
+expect jitter_known {measure::jitter_pp $errors {500 400 312 305 318 309} 25} 13 $exact
+expect_error static_error_never {measure::static_error {300 100} 25} "*never stays within tolerance"
+expect_error jitter_missing_edge {measure::jitter_pp $errors {500 400 312 missing 318 309} 25} "*an edge is missing"
+
+# OUTPUT
+
+expect figure_scaled {measure::figure static_error_ps -4e-11 1e12} {static_error_ps = -40}
+expect_error figure_bad_name {measure::figure "lock cycle" 3} "*bad name*"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
