@@ -32,16 +32,66 @@ CK,CKB ─┬─► RX_T ─┬─► DET.REF
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads;
-no block is drawn yet). "loop" and "blocks" are the two command benches of `signoff/dll.toml`, run by
-`signoff run signoff/dll.toml`; the block benches are run with `make bench BLOCK=name CORNER=c`. Rows that
-are not met are listed in `signoff/pending`.
+Every figure below is from the schematic: transistor netlists with junction areas and estimated wire loads;
+no block is drawn yet. The run that made them is the CI run of commit b0cf1a4 on a clean clone (`.ci/run`,
+2026-12-20), which ran `signoff run signoff/dll.toml` and ended SIGNOFF OPEN, with every failing item on
+the pending list. "blocks" and "loop" are the command benches of `signoff/dll.toml`; "line" is the line
+bench, run because the duty rows name it. Rows that are not met stand in `signoff/pending` with their
+reasons. Only a last line of `SIGNOFF PASS` is signed off, so this revision is not.
 
-RESULTS_TABLE
+| Figure (bench) | Row and limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Unit delay, ps (blocks) | unit_delay, at most 110, stretch | 101.0 | 137.0 (missed) | 76.9 |
+| Fine range, ps (blocks) | fine_range, at least 143, stretch | 290.7 | 424.2 | 181.6 |
+| Fine span, units (blocks) | goal fine_span_units, at least 1.3 | | 1.33 over corners | |
+| Replica delay, ns (blocks) | replica_delay, at most 1.0 | 0.654 | 0.921 | 0.470 |
+| Line reach, ns (blocks) | line_reach, at least 1.875 | 4.01 | 5.37 | 3.00 |
+| Initial error, ps (loop) | preset +300 | +300.4 | +248.8 | +330.5 |
+| Coarse lock, cycles (loop) | coarse_lock, at most 4 | 4.15 (missed) | never (missed) | 4.23 (missed) |
+| Lock, cycles (loop) | lock_typical (tt) and lock_corners, at most 36 | 33 | never (missed) | 9 |
+| Static error, ps (loop) | static_error, within ±25 | -17.8 | not locked | -8.9 |
+| Deterministic jitter, ps p-p (loop) | deterministic_jitter, at most 40 | 0.15 | not locked | 25.8 |
+| Analog power, mW (loop) | power_analog, at most 10 at tt | 9.29 | 9.22 | 10.30 |
+| DLLCLKB fall against DLLCLKT rise, ps (loop) | own row dllclkb_complement, within ±20 | -2.2 | -4.8 | +5.1 |
+| Re-acquisition failures (reacquire, Icarus) | own row reacquire_mid_code, 0 | 0 | | |
+| Forward / backward unit at full count, ps (line) | R3 | 114.3 / 114.8 | 161.9 / 161.2 | 83.8 / 84.4 |
+| Unit mismatch, % (line) | R3 | -0.40 | +0.43 | -0.63 |
+| Count 0 delay, ps (line) | R8 | 83.5 | 116.7 | 53.3 |
 
-Run times of each bench, as printed by the CI run, are in the table below.
+At tt the loop locks at count 0 (R8) with fine code 8. At ff_cold it locks at count 3; at ss_hot the
+acquisition ends at count 3, 225 ps short at fine code 16 and beyond the fine bank, so it does not lock
+(`lock_corners` in `signoff/pending`; the cause is in `doc/failures.md`). The run from -300 ps at tt
+(`make loop PRESET=-300`, 2026-12-20, schematic) starts at -321.7 ps and locks in 33 cycles at count 0 with
+a static error of -19.5 ps; its printed figures are in `doc/runs/loop_tt_minus300.txt` (R1).
 
-RUN_TIMES
+The blocks bench's forward and backward unit delays (98.0 and 103.9 ps at tt) differ by more than the line
+bench's (114.3 and 114.8 ps): the blocks bench times one forward edge over 8 units of a line16 and the held
+count-31 line over 16, on VREG, where the line bench times 30 units of both directions. The difference is
+not explained yet and is listed in `signoff/pending` (`unit_figures`).
+
+The receivers on their loop loads (rx bench, `signoff sim signoff/dll.toml rx --corner tt,ss_hot,ff_cold`,
+2026-12-20, schematic; R2): RX_T, RX_B and RX_R take 149.1, 149.1 and 148.9 ps at tt (207.7, 207.7 and
+207.4 at ss_hot; 107.4, 107.4 and 107.3 at ff_cold), at most 0.35 ps apart.
+
+The loop deck runs five pre-roll cycles at the preset codes, with the divider and the logic in reset, and
+then the 40 cycles of the run, from which every cycle count is taken (coarse lock from the acquisition
+start). The initial error is the last pre-roll edge. The preset count is the smallest count that the blocks
+bench's open loops (whole lines at counts 0 and 4) put within half a unit of +300 ps.
+
+Run times from the same CI log (wall seconds, every bench of the run side by side on 8 cores; the loop's
+time includes its blocks stage):
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| blocks | 205 | 220 | 222 |
+| loop | 638 | 620 | 754 |
+| line | 147 | 154 | 83 |
+| line, 20 mismatch samples at tt | 78 (longest) | | |
+| reacquire (Icarus, no corner) | 0 | | |
+
+The whole CI run took 12 minutes 36 seconds. The loop at tt took 10.6 minutes, under the 12 minutes that
+the architecture sets; at ff_cold it took 12.6 minutes with the other benches running beside it (its
+transistor deck took 526 s of that).
 
 ## Set-up and use
 
