@@ -60,7 +60,7 @@ reasons. Only a last line of `SIGNOFF PASS` is signed off, so this revision is n
 
 At tt the loop locks at count 0 (R8) with fine code 8. At ff_cold it locks at count 3; at ss_hot the
 acquisition ends at count 3, 225 ps short at fine code 16 and beyond the fine bank, so it does not lock
-(`lock_corners` in `signoff/pending`; the cause is in `doc/failures.md`). The run from -300 ps at tt
+(`lock_corners` in `signoff/pending`; what is known of its cause is in `doc/failures.md`). The run from -300 ps at tt
 (`make loop PRESET=-300`, 2026-12-20, schematic) starts at -321.7 ps and locks in 33 cycles at count 0 with
 a static error of -19.5 ps; its printed figures are in `doc/runs/loop_tt_minus300.txt` (R1).
 

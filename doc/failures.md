@@ -83,10 +83,17 @@ schematic unless marked as model figures.
 - **First held edge late** (coarse_lock, still open). The capture sets the count about 300 ps after the freeze,
   so the first edge in hold leaves before the count is set and the next one is the first within a unit:
   coarse lock takes 4.1 cycles at tt against 4.
-- **Coarse residual drifts with the corner** (lock_corners, still open). The launch delay (FBB to the first line
-  node, 327, 542 and 274 ps at tt, ss_hot and ff_cold) is set by one weak MIM-loaded stage and does not track
-  the clock-path delays it must cancel, so the residual after the capture is about +0.4 units at tt, -1.2 at
-  ff_cold and -2.1 at ss_hot. The launch is to be rebuilt from logic-gate stages that copy that path.
+- **Acquisition short at ss_hot** (lock_corners, still open). In the CI loop run at ss_hot the window runs from
+  10.79 to 12.14 ns; the feedback edge reaches FBB at 11.02 ns, the launch pulls A0 down 535 ps later
+  (11.56 ns), and HOLD falls at 11.90 ns. The forward run of about 340 ps plus the freeze gives count 3,
+  where the open loop puts the right count at 4.4 (-616 ps at count 0, 139.5 ps a unit), so the run is
+  about 1.4 units (190 ps) too short and the residual (-225 ps at code 16) lies beyond the fine bank. The cause is not
+  isolated yet: in the capture bench the launch (FBB to A0) takes 390, 551 and 286 ps at tt, ss_hot and
+  ff_cold, about as the gates scale, with its MIM-loaded centring dummy the part that slows most (139 to
+  211 ps); what else in the window moves against the line's unit is still to be found. At tt the feedback
+  edge arrives 206 ps before the window opens, the dummy leaves it 67 ps early, and the launch comes from
+  the next edge, just inside the window and after the freeze, which the capture reads as count 0, the
+  right count at tt (+80 ps open-loop error at count 0).
 
 ## Loop bench
 
