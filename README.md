@@ -7,7 +7,8 @@ Delay (ADD) line: the edge runs forward for one clock period less the loop's fix
 window closes, and the line then holds that count. A 5-bit switched-MIM fine bank, trimmed by a bang-bang
 detector through logic at CK/8, removes the coarse residual and tracks drift. The ADD technique comes from
 J.-H. Lee and S.-B. Cho, "A Design of Digital DLL Circuits for High-Speed Memory" (Journal of the Institute of
-Electronics Engineers of Korea, 2000), sections IV and V.
+Electronics Engineers of Korea, SD, vol. 37, no. 7, 2000; in Korean, with an English abstract), sections IV
+and V.
 
 Every analog block is a hand-written ngspice netlist on SKY130 kit devices with MIM loads, in `cells/`. The
 control logic is synthesisable SystemVerilog in `rtl/`, and runs inside the transistor loop through ngspice's
@@ -91,7 +92,9 @@ time includes its blocks stage):
 
 The whole CI run took 12 minutes 36 seconds. The loop at tt took 10.6 minutes, under the 12 minutes that
 the architecture sets; at ff_cold it took 12.6 minutes with the other benches running beside it (its
-transistor deck took 526 s of that).
+transistor deck took 526 s of that). A second CI run on a clean clone, of commit ca1f070 with the same
+figures, took 10 minutes 45 seconds: loop 523, 513 and 645 s and blocks 157, 162 and 169 s at tt, ss_hot
+and ff_cold.
 
 ## Set-up and use
 
