@@ -88,8 +88,8 @@ schematic unless marked as model figures.
   (11.56 ns), and HOLD falls at 11.90 ns. The forward run of about 340 ps plus the freeze gives count 3,
   where the open loop puts the right count at 4.4 (-616 ps at count 0, 139.5 ps a unit), so the run is
   about 1.4 units (190 ps) too short and the residual (-225 ps at code 16) lies beyond the fine bank. The cause is not
-  isolated yet: in the capture bench the launch (FBB to A0) takes 390, 551 and 286 ps at tt, ss_hot and
-  ff_cold, about as the gates scale, with its MIM-loaded centring dummy the part that slows most (139 to
+  isolated yet: in the capture bench (`signoff sim signoff/dll.toml capture --corner tt,ss_hot,ff_cold`,
+  2026-12-20, schematic) the launch (FBB to A0) takes 390, 551 and 286 ps at tt, ss_hot and ff_cold, about as the gates scale, with its MIM-loaded centring dummy the part that slows most (139 to
   211 ps); what else in the window moves against the line's unit is still to be found. At tt the feedback
   edge arrives 206 ps before the window opens, the dummy leaves it 67 ps early, and the launch comes from
   the next edge, just inside the window and after the freeze, which the capture reads as count 0, the
