@@ -7,7 +7,7 @@ Blocks: forward run of a line16, @CORNER@
 vdd vpwr 0 {vdd}
 vddl vddl 0 {vdd}
 xvreg vddl vreg 0 vreg
-.ic v(xvreg.gate)={vdd}
+.ic v(xvreg.gate)={vdd} v(vreg)=@VREG@
 
 * LINE IN FORWARD MODE
 xfwdcount fwdt0 fwdt1 fwdt2 fwdt3 fwdt4 fwdt5 fwdt6 fwdt7 fwdt8 fwdt9 fwdt10 fwdt11 fwdt12 fwdt13

@@ -25,7 +25,7 @@ xbufb rxb iclkb vpwr 0 clkbuf
 xdet ref 0 early vpwr 0 det
 xdetdummy rxb 0 earlyb vpwr 0 det
 xvreg vddl vreg 0 vreg
-.ic v(xvreg.gate)={vdd}
+.ic v(xvreg.gate)={vdd} v(vreg)=@VREG@
 
 * WHOLE LINE AT COUNT 31
 xfullcount fullt0 fullt1 fullt2 fullt3 fullt4 fullt5 fullt6 fullt7 fullt8 fullt9 fullt10 fullt11

@@ -23,8 +23,9 @@ xbuft ref iclk vpwr 0 clkbuf
 xbufb rxb iclkb vpwr 0 clkbuf
 xdet ref fb early vpwr 0 det
 xdetdummy rxb 0 earlyb vpwr 0 det
-xvreg vddl vreg 0 vreg
-.ic v(xvreg.gate)={vdd}
+xvreg vddl vreg_out 0 vreg
+vline vreg_out vreg 0
+.ic v(xvreg.gate)={vdd} v(vreg)=@VREG@
 
 * RISE AND FALL LINES
 * Both lines are whole, so ICLK and ICLKB carry all of the loop's entry gates. The divider's clock
@@ -71,11 +72,12 @@ xbufr fb fbb vpwr 0 clkbuf
 * ANALYSIS
 .options klu
 .tran 2p {7.2*tck} 0 {tck/200}
+.meas tran line_current avg i(vline) from={3.2*tck} to={7.2*tck}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(ck) v(ckb) v(repp) v(repn) v(iclk) v(pra0) v(fout) v(fb)
+save v(ck) v(ckb) v(repp) v(repn) v(iclk) v(pra0) v(fout) v(fb) i(vline)
 run
 wrdata @NAME@.dat v(ck) v(ckb) v(repp) v(repn) v(iclk) v(pra0) v(fout) v(fb)
 quit

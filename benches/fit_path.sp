@@ -24,7 +24,7 @@ xbufb rxb iclkb vpwr 0 clkbuf
 xdet ref fb early vpwr 0 det
 xdetdummy rxb 0 earlyb vpwr 0 det
 xvreg vddl vreg 0 vreg
-.ic v(xvreg.gate)={vdd}
+.ic v(xvreg.gate)={vdd} v(vreg)=@VREG@
 
 * RISE AND FALL LINES
 * Both lines are whole, so ICLK and ICLKB carry all of the loop's entry gates. The divider's clock

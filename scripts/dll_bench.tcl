@@ -37,15 +37,75 @@ set tck [expr {1e-6 / $frequency_mhz}]
 set tck_800 1.25e-9
 
 # BLOCKS
-# Five decks run side by side, because edges in one circuit would cut the time steps of the others.
-proc start_blocks {} {
+# The decks run side by side, because edges in one circuit would cut the time steps of the others.
+proc start_decks {names vreg} {
     global corner tck
     set clocked [dict create CORNER $corner TCK [format %.6g $tck]]
-    spice::start hold blocks_hold.sp $clocked
-    spice::start forward blocks_forward.sp [dict create CORNER $corner]
-    spice::start path blocks_open_loop.sp [dict merge $clocked [dict create COUNT 0 NAME path]]
-    spice::start path4 blocks_open_loop.sp [dict merge $clocked [dict create COUNT 4 NAME path4]]
-    spice::start fine blocks_fine.sp $clocked
+    set rail [dict create VREG [format %.5f $vreg]]
+    foreach name $names {
+        switch -- $name {
+            hold {spice::start hold blocks_hold.sp [dict merge $clocked $rail]}
+            forward {spice::start forward blocks_forward.sp [dict merge [dict create CORNER $corner] $rail]}
+            path {spice::start path blocks_open_loop.sp [dict merge $clocked $rail [dict create COUNT 0 NAME path]]}
+            path4 {spice::start path4 blocks_open_loop.sp [dict merge $clocked $rail [dict create COUNT 4 NAME path4]]}
+            fine {spice::start fine blocks_fine.sp $clocked}
+            default {error "blocks: no deck $name"}
+        }
+    }
+}
+
+# REGULATOR
+# The follower's output falls by about 80 mV at tt from no load to count 11, and 620 pF would take
+# hundreds of ns to follow it, far beyond any deck. So a first pass of the open loops and the hold deck,
+# at the unloaded level, gives the count and the lines' current, and every later deck and the loop start
+# VREG where the follower carries that current.
+proc regulator_curve {} {
+    global corner
+    spice::run vreg blocks_vreg.sp [dict create CORNER $corner]
+    set table [measure::read_table [file join $spice::folder vreg.dat] {i-sweep v(vreg)}]
+    return [list [measure::column $table i-sweep] [measure::column $table v(vreg)]]
+}
+
+proc regulator_level {curve current} {
+    lassign $curve currents levels
+    return [measure::interpolate $currents $levels $current "the regulator curve"]
+}
+
+# The lines draw C·V·f, so their current at the first pass's level is scaled to the level being solved.
+proc operating_level {curve current level} {
+    set solved $level
+    for {set step 0} {$step < 6} {incr step} {
+        set solved [regulator_level $curve [expr {$current * $solved / $level}]]
+    }
+    return $solved
+}
+
+proc first_pass {curve} {
+    global tck
+    set idle [regulator_level $curve 0]
+    start_decks {path path4 hold} $idle
+    lassign [spice::finish hold] hold
+    lassign [spice::finish path] path
+    lassign [spice::finish path4] path4
+    set bwd [expr {([spice::value $hold bwd_8] - [spice::value $hold bwd_24]) / 16.0}]
+    set delay0 [open_loop_delay [blocks_table path {v(ck) v(ckb) v(repp) v(repn)}]]
+    set delay4 [open_loop_delay [blocks_table path4 {v(ck) v(ckb) v(repp) v(repn)}]]
+    set count [measure::needed_count $delay0 $delay4 $bwd $tck]
+    set current0 [spice::value $path line_current]
+    set per_count [expr {([spice::value $path4 line_current] - $current0) / 4.0}]
+    set current [expr {$current0 + $count * $per_count}]
+    return [dict create curve $curve idle $idle count $count current0 $current0 per_count $per_count \
+        level [operating_level $curve $current $idle]]
+}
+
+# The count that the decks at the first pass's level give, which the loop is expected to hold, and the
+# level for the loop's preset there.
+proc loop_level {rail blocks} {
+    global tck
+    dict with blocks {}
+    set count [measure::needed_count $path_delay $path4_delay $bwd $tck]
+    set current [expr {[dict get $rail current0] + $count * [dict get $rail per_count]}]
+    return [operating_level [dict get $rail curve] $current [dict get $rail idle]]
 }
 
 proc blocks_table {name columns} {
@@ -134,8 +194,18 @@ proc finish_blocks {} {
 
     return [dict create unit $unit fwd $fwd bwd $bwd line_full $line_full count0 $count0 \
         fine_range $fine_range replica $replica path_error $path_error path4_error $path4_error \
-        path_delay $path_delay path4_delay $path4_delay vreg [spice::value $hold vreg_v] \
+        path_delay $path_delay path4_delay $path4_delay vreg_end [spice::value $hold vreg_v] \
         seconds [expr {max($hold_s, $forward_s, $path_s, $path4_s, $fine_s)}]]
+}
+
+proc print_rail {rail seconds} {
+    dict with rail {}
+    puts [measure::figure vreg_idle_v $idle]
+    puts [measure::figure line_current_ua $current0 1e6]
+    puts [measure::figure line_current_per_count_ua $per_count 1e6]
+    puts [measure::figure vreg_count $count]
+    puts [measure::figure vreg_v $level]
+    puts [measure::figure blocks_total_s $seconds]
 }
 
 proc print_blocks {blocks} {
@@ -165,10 +235,17 @@ proc print_blocks {blocks} {
     puts [measure::figure blocks_run_s $seconds]
 }
 
-start_blocks
+set started [clock milliseconds]
+set rail [first_pass [regulator_curve]]
+start_decks {hold forward path path4 fine} [dict get $rail level]
+set model_fit::vreg [dict get $rail level]
 model_fit::start
 set blocks [finish_blocks]
+dict set blocks vreg [dict get $rail level]
+dict set blocks vreg_loop [loop_level $rail $blocks]
 print_blocks $blocks
+print_rail $rail [expr {([clock milliseconds] - $started) / 1000.0}]
+puts [measure::figure vreg_loop_v [dict get $blocks vreg_loop]]
 set fit [model_fit::finish $blocks]
 model_fit::print $fit
 if {$mode eq "blocks"} {

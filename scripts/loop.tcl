@@ -101,7 +101,7 @@ proc dither_start {blocks unit_lsb} {
 
     set logic [compile_logic dither_ctrl [list START_MODE=2 START_LSB=$unit_lsb START_COUNT=$count START_CODE=$code]]
     set fields [dict create CORNER $corner TCK [format %.6g $tck] PREROLL $preroll CYCLES $dither_cycles \
-        COUNT $count VREG [format %.6f [dict get $blocks vreg]] NAME dither LOGIC $logic]
+        COUNT $count VREG [format %.6f [dict get $blocks vreg_loop]] NAME dither LOGIC $logic]
     spice::start dither loop.sp $fields
     return [dict create count $count code $code]
 }
@@ -147,7 +147,7 @@ proc run_loop {blocks preset} {
     # left running when a figure fails.
     set dither [dither_start $blocks $unit_lsb]
     set fields [dict create CORNER $corner TCK [format %.6g $tck] PREROLL $preroll CYCLES $loop_cycles \
-        COUNT $count VREG [format %.6f [dict get $blocks vreg]] NAME loop LOGIC $logic]
+        COUNT $count VREG [format %.6f [dict get $blocks vreg_loop]] NAME loop LOGIC $logic]
     spice::start loop loop.sp $fields
     set loop_failed [catch {spice::finish loop} loop_run]
     set dither_failed [catch {spice::finish dither} dither_run]

@@ -4,7 +4,8 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_table column crossings diff_crossings match delays missing \
         caused_delays duty lock_index coarse_lock window_edge pp mean worst static_error \
-        jitter_pp ck_replica_errors ck_output_delays needed_count trim_code codes figure
+        jitter_pp ck_replica_errors ck_output_delays needed_count trim_code codes figure \
+        interpolate
 }
 
 # NUMBERS
@@ -484,6 +485,32 @@ proc measure::jitter_pp {errors delays tolerance} {
 # unit to the count-4 delay, which holds the first unit's turn-round. Between counts 0 and 1 the delay
 # is interpolated. The smallest such count is returned, as the window takes the run of 0 to tCK/t_u
 # units. It may exceed 31, where the line is too short.
+# Linear between the two neighbouring points of a rising abscissa; outside its span is an error.
+proc measure::interpolate {xs ys x what} {
+    set xs [Numbers $xs $what]
+    set ys [Numbers $ys $what]
+    set x [Number $x $what]
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "measure: $what: needs two or more points with a value each"
+    }
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        if {[lindex $xs $index] <= [lindex $xs $index-1]} {
+            error "measure: $what: the abscissa does not rise at point $index"
+        }
+    }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "measure: $what: $x is outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set lower [lindex $xs $index-1]
+        set upper [lindex $xs $index]
+        if {$x <= $upper} {
+            set fraction [expr {($x - $lower) / ($upper - $lower)}]
+            return [expr {[lindex $ys $index-1] + $fraction * ([lindex $ys $index] - [lindex $ys $index-1])}]
+        }
+    }
+}
+
 proc measure::needed_count {delay0 delay4 unit period} {
     foreach name {delay0 delay4 unit period} {
         set $name [Number [set $name] needed_count]

@@ -11,6 +11,8 @@ namespace eval model_fit {
     variable path_stop 10.8
     # fit_fine: each code holds two cycles from cycle 2, and the second one is timed
     variable fine_first 2
+    # fit_path: the VREG preset, which the blocks bench sets from its first pass
+    variable vreg ""
     # fit_det: FB skews in ps and the cycle whose decision is read
     variable det_skews {-16 -12 -8 -4 0 4 8 12 16}
     variable det_cycle 4
@@ -198,10 +200,14 @@ proc model_fit::start {} {
     variable det_skews
     variable det_cycle
     variable fine_first
+    variable vreg
+    if {![string is double -strict $vreg]} {
+        error "model_fit: the VREG preset is not set"
+    }
     set clocked [dict create CORNER $::corner TCK [format %.6g $tck]]
 
     # Count 0 as in the open loop, then MUX from one ICLK low phase on.
-    spice::start fit_path fit_path.sp [dict merge $clocked [dict create \
+    spice::start fit_path fit_path.sp [dict merge $clocked [dict create VREG [format %.5f $vreg] \
         SWITCH [format %.6g [ck_time $mux_switch]] STOP [format %.6g [ck_time $path_stop]]]]
 
     # Codes 0 to 31 upward.

@@ -208,6 +208,18 @@ expect_error jitter_missing_edge {measure::jitter_pp $errors {500 400 312 missin
 
 # Delays of 1330 and 1750 ps at counts 0 and 4 with a 100 ps unit: count 1 gives 1450, so 2500 ps
 # (800 MHz) needs 11.5 and 3752 ps (533 MHz) needs 23.02. At 1500 ps the count lies between 0 and 1.
+# REGULATOR CURVE
+set currents {0 2e-4 6e-4 1e-3}
+set levels {1.769 1.700 1.652 1.621}
+expect interpolate_between {measure::interpolate $currents $levels 4e-4 curve} 1.676 1e-9
+expect interpolate_on_point {measure::interpolate $currents $levels 6e-4 curve} 1.652 1e-9
+expect interpolate_ends {list [measure::interpolate $currents $levels 0 curve] [measure::interpolate $currents $levels 1e-3 curve]} {1.769 1.621}
+expect_error interpolate_beyond {measure::interpolate $currents $levels 1.2e-3 curve} "*is outside*"
+expect_error interpolate_below {measure::interpolate $currents $levels -1e-6 curve} "*outside*"
+expect_error interpolate_falling_abscissa {measure::interpolate {0 6e-4 2e-4 1e-3} $levels 5e-4 curve} "*does not rise*"
+expect_error interpolate_garbled {measure::interpolate $currents {1.769 1.7x 1.652 1.621} 4e-4 curve} "*"
+expect_error interpolate_short {measure::interpolate $currents {1.769 1.7} 4e-4 curve} "*a value each"
+
 expect needed_800 {measure::needed_count 1330e-12 1750e-12 100e-12 1.25e-9} 11.5 1e-9
 expect needed_533 {measure::needed_count 1330e-12 1750e-12 100e-12 1.876e-9} 5.26 1e-9
 expect needed_below_one {measure::needed_count 1330e-12 1750e-12 100e-12 1.4e-9} 0.5833333333 1e-9

@@ -47,9 +47,10 @@ expect_error fill_bad_name {spice::fill $text {tck 1n}} "*bad field name*"
 # Every template in benches/ that the script fills, with the fields it gives.
 set spice::root [file normalize [file join $here ..]]
 foreach {template fields} {
-    blocks_hold.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09}
-    blocks_forward.sp {HEADER h NETLIST n ROOT r CORNER tt}
-    blocks_open_loop.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 COUNT 4 NAME path4}
+    blocks_vreg.sp {HEADER h NETLIST n CORNER tt}
+    blocks_hold.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 VREG 1.64}
+    blocks_forward.sp {HEADER h NETLIST n ROOT r CORNER tt VREG 1.64}
+    blocks_open_loop.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 COUNT 4 NAME path4 VREG 1.64}
     blocks_fine.sp {HEADER h NETLIST n CORNER tt TCK 1.25e-09}
     loop.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 PREROLL 5 CYCLES 40 COUNT 3 VREG 1.69
         NAME dither LOGIC dither_ctrl.vvp}
