@@ -7,7 +7,6 @@ PRESET ?= 300
 FREQ ?=
 BLOCK ?= line
 MC ?= 0
-FREQ ?= 800
 
 corner_name = $(if $(filter ss ss_hot,$(1)),ss_hot,$(if $(filter ff ff_cold,$(1)),ff_cold,tt))
 SIGNOFF_CORNER_NAME := $(call corner_name,$(CORNER))
@@ -35,11 +34,13 @@ bench:
 	FREQ=$(FREQ) signoff sim $(CONFIG) $(BLOCK) --corner $(SIGNOFF_CORNER_NAME) $(if $(filter 1,$(MC)),--samples 20,)
 
 # MODEL
-# Runs from reset unless PRESET is given, which runs the 40-cycle case from a preset error.
+# Runs from reset unless PRESET is given, which runs the 40-cycle case from a preset error. An empty
+# FREQ leaves the benches at their own default, so the model takes 800 MHz for it here.
+MODEL_FREQ = $(or $(FREQ),800)
 model:
-	tclsh model/run.tcl -corner $(SIGNOFF_CORNER_NAME) -freq $(FREQ) \
+	tclsh model/run.tcl -corner $(SIGNOFF_CORNER_NAME) -freq $(MODEL_FREQ) \
 		$(if $(filter command line environment,$(origin PRESET)),-preset $(PRESET),) \
-		-dir build/model/$(SIGNOFF_CORNER_NAME)_$(FREQ)$(if $(filter command line environment,$(origin PRESET)),_preset,)
+		-dir build/model/$(SIGNOFF_CORNER_NAME)_$(MODEL_FREQ)$(if $(filter command line environment,$(origin PRESET)),_preset,)
 
 # LOGIC
 logic:
