@@ -3,10 +3,10 @@ lemur-strobe behavioural loop model
 .include params.inc
 .include run.inc
 
-* The window and the freeze take FWD late by window_delay and the launch
-* takes FBB late by launch_delay, whose difference is t_launch.
-.param window_delay = {max(1p, 1p - t_launch)}
-.param launch_delay = {t_launch + window_delay}
+* The window and the freeze take their ICLK rises late by window_delay and
+* the launch takes FBB late by launch_delay, whose difference is t_launch.
+.param window_delay = {max(1p, 1p - launch_offset)}
+.param launch_delay = {launch_offset + window_delay}
 
 * GATE MODELS
 * XSPICE refuses delays below 1 ps, so every gate costs 1 ps and the delay
@@ -15,7 +15,7 @@ lemur-strobe behavioural loop model
 .model gate_and    d_lut table_values="0001" rise_delay=1p fall_delay=1p
 .model gate_andn   d_lut table_values="0100" rise_delay=1p fall_delay=1p
 .model gate_or     d_lut table_values="0111" rise_delay=1p fall_delay=1p
-.model gate_or4    d_lut table_values="0111111111111111" rise_delay=1p fall_delay=1p
+.model gate_nor    d_lut table_values="1000" rise_delay=1p fall_delay=1p
 .model gate_exit   d_lut table_values="01010111010101010000000000000000" rise_delay=1p fall_delay=1p
 .model gate_inv    d_inverter rise_delay=1p fall_delay=1p
 .model unit_hold   d_lut table_values="01010111010101010000000000000000" rise_delay={t_u_bwd} fall_delay={t_u_bwd}
@@ -75,58 +75,64 @@ abufb refb iclkb buf_delay
 .model buf_delay d_buffer   rise_delay={t_buf} fall_delay={t_buf}
 
 * DIVIDER
-* A three-bit count of ICLK rises that starts at 5 in reset, so LCLK first
-* rises on the seventh ICLK rise after release. FWD is the count's bit 0.
-adiv0 hi iclk rstd_n lo     fwd  fwdn div_one
-adiv1 hi fwdn lo     rstd_n q2   q2n  div_zero
-adiv2 hi q2n  rstd_n lo     lclk NULL div_one
+* Every flop leaves reset on the first ICLK rise after release, as behind the
+* cell's synchronizer. FWD toggles from the second rise and BWD copies the old
+* FWD. LCLK is high in reset and first rises on the ninth ICLK rise, then on
+* every eighth, each time with a FWD fall.
+async  hi   iclk lo  rstd_n run  NULL flop0
+arun   run  rst  gate_inv
+afwd   hi   iclk lo  rst    fwd  NULL div_zero
+abwd   fwd  iclk rst lo     bwd  NULL flop1
+acnt1  hi   bwd  rst lo     cnt1 NULL div_one
+acnt2  hi   cnt1 lo  rst    cnt2 lclk_early div_zero
+alclk  lclk_early lclk lclk_delay
 .model div_one  d_tff clk_delay=1f set_delay=1f reset_delay=1f rise_delay=1p fall_delay=1p ic=1
 .model div_zero d_tff clk_delay=1f set_delay=1f reset_delay=1f rise_delay=1p fall_delay=1p ic=0
+* LCLK comes four clock-buffer delays after ICLK, which puts the logic's code
+* change where the transistor loops have it (300 to 510 ps after ICLK).
+.model lclk_delay d_buffer rise_delay={4*t_buf} fall_delay={4*t_buf}
 
 * ACQUISITION SEQUENCER
-* Flops on the ICLK fall. A request starts at a fall with FWD low (p0): SUM
-* is held reset from there, MUX takes ICLK from p1 to p3, and the window is
-* the FWD-high period that follows, exactly one tCK, ending in the freeze.
-areq1  acqreq iclkb lo lo req1 NULL flop0
-areq2  req1   iclkb lo lo req2 NULL flop0
-ap0d   [pend fwd busy] p0_d seq_start
-apendd [req1 req2 pend p0_d] pend_d seq_pend
-apend  pend_d iclkb lo lo pend NULL flop0
-ap0    p0_d   iclkb lo lo p0 NULL flop0
-ap1    p0     iclkb lo lo p1 NULL flop0
-ap2    p1     iclkb lo lo p2 NULL flop0
-ap3    p2     iclkb lo lo p3 NULL flop0
-* Each span is a flop of its own, to avoid glitches where one stage hands over to the next.
-abusyd [p0_d p0 p1 p2] busy_d gate_or4
-abusy  busy_d iclkb lo lo busy NULL flop0
-anbusy busy nbusy gate_inv
-aseld  [p0 p1] sel_d gate_or
-asel   sel_d iclkb lo lo sel NULL flop0
-ap23d  [p1 p2] p23_d gate_or
-ap23   p23_d iclkb lo lo p23 NULL flop0
-.model seq_start d_lut table_values="01000000" rise_delay=1p fall_delay=1p
-.model seq_pend  d_lut table_values="0100111101000100" rise_delay=1p fall_delay=1p
+* A token runs through five flops on the ICLK falls, one cycle each. q1 takes
+* a request at a fall with FWD high unless SEL is up or the request has been
+* served. SUMHOLD runs from q1 to q5 and SEL from q2 to q5, so SUM is held
+* 2.5 cycles and the MUX 1.5 cycles before the window's ICLK rise.
+aq1d   [fwd acqreq sel served] q1_d seq_start
+aq1    q1_d iclkb lo rst q1 NULL flop0
+aq2    q1   iclkb lo rst q2 NULL flop0
+aq3    q2   iclkb lo rst q3 NULL flop0
+aq4    q3   iclkb lo rst q4 NULL flop0
+aq5    q4   iclkb lo rst q5 NULL flop0
+asrvd  [sel served acqreq] served_d seq_served
+asrv   served_d iclkb lo rst served NULL flop0
+ahold  q1 q5 hi lo rst sumhold NULL seq_latch
+asel   q2 q5 hi lo rst sel     NULL seq_latch
+ansh   sumhold nsumhold gate_inv
+.model seq_start  d_lut table_values="0001000000000000" rise_delay=1p fall_delay=1p
+.model seq_served d_lut table_values="00000111" rise_delay=1p fall_delay=1p
+.model seq_latch  d_srlatch sr_delay=1f enable_delay=1f set_delay=1f reset_delay=1f rise_delay=1p fall_delay=1p ic=0
 
-afwdl  fwd fwd_late window_late
-awin   [p23 fwd_late] win gate_and
-aacq   [busy p3 fwd_late] line_acq seq_line
-.model seq_line d_lut table_values="01000101" rise_delay=1p fall_delay=1p
+* WINDOW AND FREEZE
+* WIN runs from the ICLK rise that q3 arms to the one that CLOSE (q4) arms,
+* and the freeze twin ends the forward run on that closing rise.
+awind  [q3 sel] win_d gate_and
+awin   win_d iclk lo rst win NULL flop0
+afrz   q4 iclk lo nsumhold frozen NULL flop0
+awinl  win win_late window_late
+afrzl  frozen frozen_late window_late
+aacq   [sumhold frozen_late] line_acq gate_andn
 .model window_late d_buffer rise_delay={window_delay} fall_delay={window_delay}
 
-* The line stages see the end of the acquisition 5 ps after the capture
-* latches have closed, to avoid a race between data and enable.
-aholdl line_acq holdl hold_late
-.model hold_late   d_buffer rise_delay=1p fall_delay=5p
-
-* SUM is released on the first ICLK rise entry after the acquisition, so
-* the partial ICLK pulse that enters at the freeze never reaches the output.
-asumr  busy ientry lo lo busy_entry NULL flop0
-asumrs [busy busy_entry] sum_hold gate_or
+* The lines go back to hold mode on the ICLK fall after the freeze, by which
+* time the cell's capture has loaded the count, so the ICLK pulse that is
+* high at the freeze never enters the rise line.
+aacqf  line_acq ientryb lo lo acq_fall NULL flop0
+aholdl [line_acq acq_fall] holdl gate_or
 
 * LAUNCH
-alnd   [win launched] launch_d gate_or
+alnd   [win_late launched] launch_d gate_or
 afbl   fbb fbl launch_late
-alnch  launch_d fbl lo nbusy launched NULL flop0
+alnch  launch_d fbl lo nsumhold launched NULL flop0
 .model launch_late d_buffer rise_delay={launch_delay} fall_delay={launch_delay}
 
 * LINES AND CAPTURE
@@ -180,12 +186,15 @@ aexf  [b0 ientryb hi cf1 holdl] a0_f gate_exit
 * Both drive Q side by side in the cell, so t_sum runs from A0 to Q and
 * t_mux from ICLK to Q. SEL gates ICLK ahead of the MUX delay, as the NAND
 * input does in the cell, because SEL moves while the delayed ICLK is high.
-* SUM is held reset whenever SEL is high.
+* SUM is held reset from the ICLK fall that takes q1, where the cell's
+* SUMHOLD rises a few gates later. A hold-path edge that reaches Q after that
+* fall leaves only a short pulse, which dies in FINE and the output tree in
+* the transistor loop (ff_cold at count 7), so the model drops it.
 asetp  [a0_r a0_r_late] sum_set gate_pulse
 arstp  [a0_f a0_f_late] sum_reset gate_pulse
 asetd  a0_r a0_r_late pulse_delay
 arstd  a0_f a0_f_late pulse_delay
-asum   sum_set sum_reset hi lo sum_hold sum NULL sum_latch
+asum   sum_set sum_reset hi lo sumhold sum NULL sum_latch
 amuxa  [sel iclk] iclk_sel gate_and
 amuxi  iclk_sel iclk_mux mux_delay
 amuxo  [iclk_mux sum] q gate_or
@@ -244,20 +253,18 @@ adrift [drift0_a drift1_a drift2_a drift3_a drift4_a drift5_a] [drift0 drift1 dr
 xdrift q fine_in drift0 drift1 drift2 drift3 drift4 drift5 iclkb bank step={t_drift_step}
 
 * FINE
-* The code is staged on the ICLK fall, with LINE_R's load, and applied on
-* the next output fall. Each bit gates its own delay branch, so a code
-* change never finds a stale edge in an unused branch.
-afst4 code4 iclkb lo lo code_s4 NULL flop1
-afst3 code3 iclkb lo lo code_s3 NULL flop0
-afst2 code2 iclkb lo lo code_s2 NULL flop0
-afst1 code1 iclkb lo lo code_s1 NULL flop0
-afst0 code0 iclkb lo lo code_s0 NULL flop0
-afinv fine_out fine_fall gate_inv
-afap4 code_s4 fine_fall lo lo code_a4 NULL flop1
-afap3 code_s3 fine_fall lo lo code_a3 NULL flop0
-afap2 code_s2 fine_fall lo lo code_a2 NULL flop0
-afap1 code_s1 fine_fall lo lo code_a1 NULL flop0
-afap0 code_s0 fine_fall lo lo code_a0 NULL flop0
+* As in the cell, the code is taken while the bank rests, from its output fall
+* to the next input rise, so an edge that enters after a code change carries
+* the new code. Each bit gates its own delay branch, so a code change never
+* finds a stale edge in an unused branch.
+afidl [fine_in fine_out] fine_rest gate_nor
+afap4 code4 fine_rest lo lo code_a4 NULL code_latch1
+afap3 code3 fine_rest lo lo code_a3 NULL code_latch0
+afap2 code2 fine_rest lo lo code_a2 NULL code_latch0
+afap1 code1 fine_rest lo lo code_a1 NULL code_latch0
+afap0 code0 fine_rest lo lo code_a0 NULL code_latch0
+.model code_latch0 d_dlatch data_delay=1f enable_delay=1f set_delay=1f reset_delay=1f rise_delay=1p fall_delay=1p ic=0
+.model code_latch1 d_dlatch data_delay=1f enable_delay=1f set_delay=1f reset_delay=1f rise_delay=1p fall_delay=1p ic=1
 
 afb   fine_in fine_x0 fine_base
 afg0  [code_a0 fine_x0] fine_g0 gate_and
@@ -306,7 +313,7 @@ adet  fb_det ref_det lo lo early NULL flop0
 .control
 set num_threads=1
 run
-eprvcd ckd replica dllclkt lock acqreq early count_ld launched ovf win busy sel holdl lclk ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ct31 code4 code3 code2 code1 code0 state2 state1 state0 cal_fail > model.vcd
+eprvcd ckd replica dllclkt lock acqreq early count_ld launched ovf win sumhold sel holdl lclk ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 ct16 ct17 ct18 ct19 ct20 ct21 ct22 ct23 ct24 ct25 ct26 ct27 ct28 ct29 ct30 ct31 code4 code3 code2 code1 code0 state2 state1 state0 cal_fail > model.vcd
 quit
 .endc
 

@@ -45,8 +45,7 @@ proc model::read_params {path} {
 }
 
 proc model::launch_delay {values} {
-    return [expr {[dict get $values t_entry] + [dict get $values t_sum] - [dict get $values t_mux]
-        - [dict get $values t_u_fwd] / 2.0}]
+    return [expr {[dict get $values t_entry] + [dict get $values t_sum] - [dict get $values t_mux]}]
 }
 
 # Loop delay at count 0 and fine code 16, the architecture's T_fixed. t_fb holds RX_R.
@@ -76,7 +75,7 @@ proc model::write_params {path values heading} {
     dict for {name note} $notes {
         lappend lines [format ".param %-8s = %.2fp  \$ %s" $name [expr {[dict get $values $name] * 1e12}] $note]
     }
-    lappend lines ".param t_launch = {t_entry + t_sum - t_mux - t_u_fwd/2}"
+    lappend lines ".param t_launch = {t_entry + t_sum - t_mux}"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -120,6 +119,7 @@ proc model::write_run {dir options} {
         ".param t_stop = [expr {$t_ck0 + ($preroll + $cycles) * $tck + 10e-12}]" \
         ".param t_rst_logic = [expr {$t_pre + 105e-12}]" \
         ".param t_rst_div = [expr {$t_pre + 275e-12}]" \
+        ".param launch_offset = [launch_delay $values]" \
         ".param npreset = [expr {$mode eq "acquire" ? $preset_count : 0}]"]
 
     # DRIFT
