@@ -10,24 +10,53 @@ calibration and the long runs that the transistor loop cannot.
 - CK is a digital oscillator whose rises fall on the CK crossings of the transistor benches (200 ps plus n
   periods).
 - RX_T, RX_B and RX_R are delays of t_rx and t_rx_r, and the clock buffers delays of t_buf.
-- The divider is a three-bit count of ICLK rises, held at 5 in reset, so LCLK first rises on the seventh
-  ICLK rise after release, as in the `div` cell. FWD is the count's bit 0.
+- The divider follows the `div` cell. Its flops leave reset on the first ICLK rise after release, FWD
+  toggles from the second rise and BWD copies the previous FWD. LCLK is high in reset and first rises
+  on the ninth ICLK rise after release, then every eight cycles, each time with a FWD fall.
+- LCLK is delayed by 4 t_buf after ICLK. This puts the logic's code change 300 to 510 ps after ICLK,
+  where the transistor loops have it.
 - Each line unit has a forward stage (t_u_fwd), a capture latch, the fall line's copy of the count and two
   hold-mode stages (t_u_bwd). Count 0 enters at A0 through one gate, after t_entry.
 - SUM (t_sum, A0 to Q) and the MUX (t_mux, ICLK to Q) drive Q side by side, as in the cell.
-- FINE is a binary bank of t_f0 + code * t_lsb. Its code is staged on the ICLK fall and applied on the
-  next output fall.
+- FINE is a binary bank of t_f0 + code * t_lsb. As in the cell, it takes its code while it rests, from
+  its output fall to the next input rise, so an edge that enters after a code change carries the new
+  code.
 - The output (t_out), the replica path (t_fb, which includes RX_R) and the detector (t_ap) follow FINE.
 - A six-bit drift bank between the MUX and FINE adds its code times t_drift_step to the loop. It is at
   code 0 except in the drift cases.
 
-The acquisition follows the architecture's window rule. A request starts at an ICLK fall with FWD low,
-where SUM is held reset. The MUX takes ICLK one cycle later, and the window is the following FWD-high
-period, exactly one tCK, which ends in the freeze. The launch flop samples the window on FBB delayed by
-t_launch = t_entry + t_sum - t_mux - t_u_fwd/2, so it accepts exactly the FB edge whose forward run lasts 0
-to tCK. The count is therefore the one that fits, and k follows from the window (k = 2 at 800 MHz at tt
-and ss_hot). SUM is released on the first ICLK rise entry after the acquisition, and that edge gives the
-first output.
+The acquisition sequencer is the cell's token of five flops on the ICLK falls. A request is taken at a
+fall with FWD high, unless SEL is high or the same request has already been served, so ACQREQ must fall
+before a new acquisition can start. Times are counted from the ICLK rise R_w that opens the window, and
+the window closes at R_c = R_w + 1 cycle.
+
+| Flop | ICLK fall | Action |
+|---|---|---|
+| q1 | R_w - 2.5 cycles | SUMHOLD rises, SUM is held reset and the rise line runs forward |
+| q2 | R_w - 1.5 cycles | SEL rises, so the MUX passes the ICLK rises R_w - 1, R_w and R_c |
+| q3 | R_w - 0.5 cycles | arms WIN for R_w |
+| q4 | R_w + 0.5 cycles | arms the end of WIN and the freeze for R_c |
+| q5 | R_c + 0.5 cycles | SEL and SUMHOLD fall |
+
+From reset with ACQREQ high, q1 takes the fall after the second ICLK rise, R_c is the sixth rise and the
+first read tick the ninth, three cycles after R_c.
+
+The launch flop samples WIN on FBB delayed by t_launch = t_entry + t_sum - t_mux, and the forward run
+lasts from the launch to the freeze at R_c. The window and the freeze are both taken window_delay after
+their ICLK rise, so only the difference t_launch matters. This is the timing equation of the launch and
+freeze twins, whose entry, SUM and MUX copies cancel the hold path's extra gates. There is no half unit
+of centring, so the count read is the number of whole forward units in the run. The model times FBB
+with t_buf, the ICLK buffer, rather than the lighter FB buffer. In the loop runs of commit 01a6832 the
+model's FBB still lands within 12 ps of the transistors', and both read the same count at all three
+corners.
+
+The rise line goes back to hold mode on the ICLK fall after the freeze. By then the cell's capture has
+loaded the count, so the ICLK pulse that is high at the freeze never enters the line. SUMHOLD falls on
+the same fall, and the first output comes from the ICLK rise R_c + 1 at the new count.
+
+SUM is held reset from the ICLK fall that takes q1, whereas the cell's SUMHOLD rises a few gates later.
+A hold-path edge that reaches Q after that fall only leaves a short pulse, which FINE and the output
+tree swallow in the transistor loop (ff_cold at count 7), so the model drops it.
 
 ## Parameters
 
@@ -92,63 +121,66 @@ and `UNIT_LSB`), and compiles it. Inputs that the model does not drive (`stby`, 
 tied low.
 
 ## Results
-Every figure below is from the model fitted to schematic decks. The fits and model runs are those of
-`signoff sim <config> blocks --corner C` on 2026-12-20 (tt 17:09, ss_hot 16:53, ff_cold 17:02 UTC), where
-`<config>` was a working copy of `signoff/dll.toml` whose blocks bench calls `model_fit::start`,
-`model_fit::finish` and `model_fit::reset_runs`, since `scripts/dll_bench.tcl` does not call them yet.
-The committed parameter files are that run's output.
+
+Every figure below is from the model fitted to schematic decks. The fits are those of `signoff sim
+<config> blocks --corner C` on 2026-12-20 (tt 17:09, ss_hot 16:53, ff_cold 17:02 UTC), where `<config>`
+was a working copy of `signoff/dll.toml` whose blocks bench calls `model_fit::start` and
+`model_fit::finish`, since `scripts/dll_bench.tcl` does not call them yet. The committed parameter files
+are that run's output. The runs from reset and the drift cases were repeated with `model_fit::reset_runs`
+on the committed files after the divider and sequencer were brought in line with the `div` cell.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | T_fixed at count 0 and code 16, ps | 1340 | 1900 | 942 |
-| t_launch, ps | 64.6 | 106.0 | 20.1 |
+| t_launch, ps | 113.6 | 173.3 | 57.8 |
 | t_ap, ps | -0.42 | -0.50 | -0.49 |
 | FINE steps, least and most, ps | 6.6, 11.6 | 4.7, 16.4 | 4.4, 6.7 |
 | FINE worst departure from its line, ps | -3.7 | -28.0 | +1.4 |
 | Open-loop closure at count 0 and 4, ps | -0.1, -4.6 | -0.1, -9.8 | +0.2, -8.8 |
-| Lock from reset at 533 MHz, cycles | 57 | 65 | 57 |
-| Lock from reset at 800 MHz, cycles | 65 | 105 | 57 |
-| Drift +20 %: re-acquisitions, handoffs, LOCK held | 0, 2, yes | 0, 1, yes | 0, 2, yes |
-| Drift +20 %: worst error, cycles beyond ±25 ps | +98 ps, 2 | +131 ps, 254 | -10 ps, 0 |
-| Drift -20 %: re-acquisitions, handoffs, LOCK held | 0, 2, yes | 0, 2, yes | 0, 2, yes |
-| Drift -20 %: worst error, cycles beyond ±25 ps | -119 ps, 2 | -163 ps, 442 | -14 ps, 0 |
+| Lock from reset at 533 MHz, cycles | 123 | 999 | 123 |
+| Lock from reset at 800 MHz, cycles | 124 | 124 | 123 |
+| Drift +20 %: re-acquisitions, handoffs, LOCK held | 0, 1, yes | 0, 1, yes | 0, 2, yes |
+| Drift +20 %: worst error, cycles beyond ±25 ps | +87 ps, 1 | +118 ps, 240 | +80 ps, 2 |
+| Drift -20 %: re-acquisitions, handoffs, LOCK held | 0, 2, yes | 0, 3, yes | 0, 3, yes |
+| Drift -20 %: worst error, cycles beyond ±25 ps | -129 ps, 2 | -34 ps, 433 | -89 ps, 3 |
 
 The worst drift errors are single cycles at the count handoffs, where the hold path is longer than tCK
-(see the handoff entry under Behavioural model in `doc/failures.md`). At ff_cold the count stays near 3
-and no handoff edge is affected. At ss_hot the bank's 13 ps step and the decision latency make the
-bang-bang dither span three codes, so the low code sits just beyond -25 ps (-25 to -27 ps) for runs of
-cycles, which accounts for the other cycles outside ±25 ps.
+(see the handoff entry under Behavioural model in `doc/failures.md`).
 
-Lock from reset at ss_hot and 800 MHz takes 105 cycles against 57 to 65 elsewhere, because the first SAR
-step is taken before the first held edge reaches the detector and goes the wrong way (see
-`doc/failures.md`). The loop recovers through the rest of the SAR and TRACK.
+At ss_hot RX_R is 15.9 ps slower than RX_T, so the detector's decision changes at a CK-to-replica error
+of about -16 ps. With the bank's 13 ps step the TRACK dither then runs between about -12 and -25 ps, or
+-15 and -28 ps, depending on where the codes fall. The low code's cycles account for the cycles beyond
+±25 ps in the drift cases, and at 533 MHz the run from reset settles on codes 18 and 19 at -15 and
+-28 ps, so it never counts as locked. The other runs from reset lock within 124 cycles.
 
 The fine sweep's steps at ss_hot run from 4.7 to 16.4 ps, and the straight line misses the worst code by
 28 ps. The model keeps the line, so a run that trims far from code 16 at ss_hot carries up to that error.
 
-The comparison was run on the transistor loop of `signoff sim signoff/dll.toml loop --corner tt`
-(2026-12-20 16:45 UTC, preset count 2, unit_lsb 11) with the tt parameters above.
-
-The ss_hot and ff_cold comparisons ran on the transistor loops of `signoff sim signoff/dll.toml loop
---corner C` (2026-12-20, ss_hot 17:26 UTC with preset count 6 and unit_lsb 10, ff_cold 17:46 UTC with
-preset count 8 and unit_lsb 13).
+The comparison runs the model on the stimulus of each stored transistor loop of commit 01a6832
+(`signoff sim signoff/dll.toml loop --corner C`, 2026-12-20, schematic), with the parameter file that the
+same run fitted: tt with preset count 1 and unit_lsb 10, ss_hot with count 6 and unit_lsb 10, ff_cold
+with count 7 and unit_lsb 13.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| model_dev_ps | 999 | 999 | 999 |
-| model_dev_shared_ps | -14.0 | +171.2 | -47.7 |
+| model_dev_ps | -169.9 | +109.3 | -16.1 |
+| Worst difference up to the first SAR step (cycles 0 to 9), ps | +34.8 | -71.4 | -15.6 |
+| Count read, transistors and model | 11, 11 | 3, 3 | 3, 3 |
 
-The transistor loop still sends the hold-path edge of run cycle 2 to the output, because its SUM reset
-starts with SEL, while the model holds SUM reset a cycle before SEL as the architecture has it. Over the
-other cycles the model follows the transistors within 14 ps: both read a count whose open-loop error
-is near +80 ps (count 0 at k = 1 on transistors, count 12 at k = 2 in the model), and the SAR and TRACK
-steps fall on the same cycles.
+Both runs now have output edges in the same cycles. In both the hold path stops at the ICLK fall of
+cycle 1, the MUX passes the ICLK rises of cycles 3 to 5, and the first held edge at the new count comes
+from the ICLK rise of cycle 6.
 
-At ss_hot the same cycle 2 differs, and the runs part at the acquisition. The transistors read count 3,
-one unit short (the open acquisition failure at ss_hot), while the model reads count 4 by the window rule.
-Before the acquisition the model's output is 30 ps early at count 6, where the blocks bench's units
-extrapolate from count 4.
+At ff_cold the model follows the transistors within 16 ps over the whole run, and every SAR step falls on
+the same cycle.
 
-At ff_cold the transistors again read one unit less than the window rule (count 3 with -44 ps at code 16,
-where the model reads count 4 with +2 ps), and their first SAR step comes two cycles after the model's.
-The runs agree within 3 ps again from cycle 16.
+At tt the runs agree within 35 ps up to cycle 9, and then part on the first SAR decision. The first held
+edge at count 11 leaves the transistors' replica 28.5 ps early, but the model's only 9.0 ps early, which
+puts its FB 1.6 ps behind REF. The model's SAR therefore starts down where the transistors' starts up,
+and the outputs stay 60 to 170 ps apart to the end of the run (final errors +47 ps on transistors and
+-19 ps in the model).
+
+At ss_hot the model's hold path is 71 ps fast at the preset count 6 before the acquisition. After it
+both read count 3, and from cycle 11 the transistors' output runs 75 to 110 ps earlier than the
+model's, with the same codes up to cycle 25. The difference is in the line's delay against the count
+rather than in the sequencing.
