@@ -251,6 +251,19 @@ schematic unless marked as model figures.
   iterations; `make loop CORNER=ff_cold`, 2026-12-20, schematic), against the 750 s that a factor of two
   allows.
 
+- **VREG drooped through the loop run** (R20). The loop preset VREG from the count-31 hold deck, whose
+  VREG was still at its unloaded level (1.748 V at tt) because the follower only sources current. Once
+  the loop held count 11 the follower was nearly off and 620 pF carried the lines, so VREG fell with a
+  time constant of about 40 ns and the CK-to-replica error climbed by 1.8 ps a cycle, faster than the
+  SAR follows. The blocks decks were measured at the same unloaded level, so their unit was 11 % fast.
+  The blocks bench now runs a first pass of the open loops and the hold deck, meters the lines' current
+  against count, and takes the level where the follower carries it from the regulator's DC curve
+  (`benches/blocks_vreg.sp`). The blocks decks, the model fit and the loop start there (tt: 1.642 V at
+  count 11 against 1.769 V unloaded; ss_hot: 1.629 V against 1.698 V). At tt the error then stays flat
+  and the loop locks in 35 cycles (`make loop CORNER=tt`, 2026-12-20, schematic). The unit at tt moved
+  from 98.0 to 109.6 ps, and the power at tt from 9.29 to 10.20 mW, because the earlier figure counted
+  the charge the decoupling gave up as it drooped.
+
 | Loop bench at tt, schematic (`make loop CORNER=tt`, 2026-12-20) | Before (3abadbb) | After |
 |---|---|---|
 | Time points (rejected) | 10,496 (285) | 9,802 (118) |
