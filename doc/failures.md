@@ -251,6 +251,16 @@ schematic unless marked as model figures.
   iterations; `make loop CORNER=ff_cold`, 2026-12-20, schematic), against the 750 s that a factor of two
   allows.
 
+| Loop bench at tt, schematic (`make loop CORNER=tt`, 2026-12-20) | Before (3abadbb) | After |
+|---|---|---|
+| Time points (rejected) | 10,496 (285) | 9,802 (118) |
+| Newton iterations | 39,391 | 34,862 |
+| Transient CPU time, s | 470 | 486 |
+| Lock, cycles | 33 | 33 |
+| Static error, ps | -17.81 | -17.70 |
+| Deterministic jitter, ps p-p | 0.15 | 0.17 |
+| Analog power, mW | 9.289 | 9.290 |
+
 - **VREG drooped through the loop run** (R20). The loop preset VREG from the count-31 hold deck, whose
   VREG was still at its unloaded level (1.748 V at tt) because the follower only sources current. Once
   the loop held count 11 the follower was nearly off and 620 pF carried the lines, so VREG fell with a
@@ -263,16 +273,6 @@ schematic unless marked as model figures.
   and the loop locks in 35 cycles (`make loop CORNER=tt`, 2026-12-20, schematic). The unit at tt moved
   from 98.0 to 109.6 ps, and the power at tt from 9.29 to 10.20 mW, because the earlier figure counted
   the charge the decoupling gave up as it drooped.
-
-| Loop bench at tt, schematic (`make loop CORNER=tt`, 2026-12-20) | Before (3abadbb) | After |
-|---|---|---|
-| Time points (rejected) | 10,496 (285) | 9,802 (118) |
-| Newton iterations | 39,391 | 34,862 |
-| Transient CPU time, s | 470 | 486 |
-| Lock, cycles | 33 | 33 |
-| Static error, ps | -17.81 | -17.70 |
-| Deterministic jitter, ps p-p | 0.15 | 0.17 |
-| Analog power, mW | 9.289 | 9.290 |
 
 ## Simulation
 
