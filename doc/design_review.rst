@@ -231,10 +231,15 @@ The acquisition scheme that answers R12 to R14 and R18 is described in ``doc/acq
    * - R20
      - The line bench ran on an ideal rail and the loop preset VREG from another deck.
      - Moderate
-     - Every line bench runs on the ``vreg`` cell, with VREG preset by a secant on its drift over
-       three short runs.
-     - ``line``, ``lineunit`` and ``linebuf`` benches. The blocks bench's forward and backward units
-       still differ from the line bench's (``unit_figures`` in ``signoff/pending``).
+     - Every line bench runs on the ``vreg`` cell. The blocks bench meters the lines' current against
+       count in a first pass and starts the blocks decks, the model fit and the loop where the
+       follower carries the current of the operating count, from the regulator's DC curve
+       (``benches/blocks_vreg.sp``).
+     - ``blocks`` and ``loop`` benches (tt: VREG 1.642 V at count 11, flat through the 40-cycle run,
+       lock in 35 cycles, ``make loop CORNER=tt``, 2026-12-20). The line benches' secant preset did
+       not take effect, because ``alterparam`` does not re-evaluate ``.ic``; their repair and the
+       agreement of line and blocks units within 1 % are open (``unit_figures`` in
+       ``signoff/pending``).
    * - R21
      - RX_R was benched on ideal pulses.
      - Moderate
