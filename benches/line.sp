@@ -17,7 +17,6 @@ lemur-strobe line bench: DLLCLKT duty at count 16 and 800 MHz, fine codes 0, 16 
 
 .options method=trap klu
 .param tck=1.25n t_ck0=200p
-.param vreg0=1.6
 .param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1
 
 * SUPPLIES
@@ -49,8 +48,9 @@ xdivbp divclkb iclkb vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=
 xdivbn divclkb iclkb 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * LINES AT COUNT 16
-xvreg vddl vreg 0 vreg
-.ic v(vreg)={vreg0} v(xvreg.gate)={vdd}
+xvreg vddl vreg_cell 0 vreg
+.ic v(xvreg.gate)={vdd}
+vlines vreg_cell vreg 0 $ meters the lines' current
 * thermometer held by the capture outputs, static here
 xliner a0r a32r 0 vpwr
 + vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -152,42 +152,48 @@ xreplica outt repp repn vpwr 0 replica
 xrxr repp repn fb pd vpwr 0 rx
 xbufr fb fbb vpwr 0 clkbuf
 
+* VREG PRESET
+* The switch holds VREG at VREG_SET from the operating point until RELEASE. A measured run keeps it
+* closed until both lines are full, so the follower takes over their current at its own level. Released
+* at time 0, VREG would first rise by several mV on the current that the idle lines do not draw yet.
+.param release=2p
+vset vreg_set 0 {vdd-0.1}
+vset_on set_on 0 pwl(0 1 {release} 1 {release+1p} 0)
+sset vreg vreg_set set_on 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0 ron=1m roff=1t
+
+* EQUILIBRIUM
+* A second regulator, idle in the transient, whose resistive load is set to the lines' own V/I
+xvregdc vddl vreg_dc 0 vreg
+rlines_dc vreg_dc 0 1g
+
 .tran 2p 15.5n 0 10p
 
 .control
-save v(vreg) v(vpwr) v(dllclkt) v(a0r) v(a0f) v(iclk) v(iclkb) v(q) v(fout) v(outt)
-* VREG PRESET
-* Three short runs without ripple at the deck's count. At time 0 the lines are idle while the follower
-* already carries its loaded current, so VREG steps up by several mV before it settles, with a time
-* constant of about 20 ns. The drift between two cycle averages 5 ns apart is close to linear in the
-* preset, so a secant on it gives the preset from which VREG stays flat once the lines run. The
-* second run steps from the first by 20 ns of its drift, within 150 mV.
-set preset = 1.6
-set last_preset = 0
-set last_drift = 0
-foreach pass 1 2 3
-  alterparam vreg0 = $preset
-  reset
-  tran 2p 10.3n 0 10p
-  meas tran vreg_a avg v(vreg) from=3.95n to=5.2n
-  meas tran vreg_c avg v(vreg) from=8.95n to=10.2n
-  let drift = (vreg_c - vreg_a) / 5e-9
-  let this_preset = $preset
-  let step = drift * 20e-9
-  if abs(step) > 0.15
-    let step = 0.15 * step / abs(step)
-  end
-  let next = this_preset + step
-  if $pass > 1
-    if abs(drift - $last_drift) > 1e3
-      let next = this_preset - drift * (this_preset - $last_preset) / (drift - $last_drift)
-    end
-  end
-  set last_preset = "$preset"
-  set last_drift = "$&drift"
-  set preset = "$&next"
+save v(vreg) v(vpwr) v(dllclkt) v(a0r) v(a0f) v(iclk) v(iclkb) v(q) v(fout) v(outt) i(vlines) v(vreg_dc)
+* LINE CURRENT
+* One short run from the switch's default level. Over two cycles after the fall line's first output
+* edge every unit of both lines switches, and the lines draw C V f, so the load is taken as a resistance.
+tran 2p 8n 0 10p
+let half_line = v(vreg)[0] / 2
+let a0f_first = -1
+meas tran a0f_first when v(a0f)=$&half_line rise=1
+let load_from = a0f_first + 0.5 * 1.25e-9
+let load_to = load_from + 2 * 1.25e-9
+if a0f_first < 0 | load_to > 8e-9
+  echo "line: the lines were not running within 8 ns"
+  quit
 end
-alterparam vreg0 = $preset
+meas tran lines_current avg i(vlines) from=$&load_from to=$&load_to
+meas tran lines_level avg v(vreg) from=$&load_from to=$&load_to
+let load = lines_level / lines_current
+set release = "$&load_from"
+
+* EQUILIBRIUM
+alter rlines_dc = $&load
+op
+let level = v(vreg_dc)
+set preset = "$&level"
 set worst = 50
 set spread = 0
 set drift = 0
@@ -199,8 +205,12 @@ alterparam bit1 = 0
 alterparam bit2 = 0
 alterparam bit3 = 0
 alterparam bit4 = 0
+alterparam release = $release
 reset
-run
+alter vset = $preset
+tran 2p 15.5n 0 10p
+meas tran vreg_first find v(vreg) at=10p
+echo "line: code 0 starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
 let r1 = -1
 let r2 = -1
@@ -252,8 +262,12 @@ alterparam bit1 = 0
 alterparam bit2 = 0
 alterparam bit3 = 0
 alterparam bit4 = 1
+alterparam release = $release
 reset
-run
+alter vset = $preset
+tran 2p 15.5n 0 10p
+meas tran vreg_first find v(vreg) at=10p
+echo "line: code 16 starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
 let r1 = -1
 let r2 = -1
@@ -338,8 +352,12 @@ alterparam bit1 = 1
 alterparam bit2 = 1
 alterparam bit3 = 1
 alterparam bit4 = 1
+alterparam release = $release
 reset
-run
+alter vset = $preset
+tran 2p 15.5n 0 10p
+meas tran vreg_first find v(vreg) at=10p
+echo "line: code 31 starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
 let r1 = -1
 let r2 = -1
