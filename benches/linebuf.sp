@@ -17,7 +17,6 @@ lemur-strobe line-and-buffer bench: CK-to-DLLCLKT delay under 50 mV, 20 MHz ripp
 
 .options method=trap klu
 .param tck=1.25n t_ck0=200p
-.param vreg0=1.6
 .param ripple=0
 
 * SUPPLIES
@@ -49,8 +48,9 @@ xdivbp divclkb iclkb vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=
 xdivbn divclkb iclkb 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * LINES AT COUNT 31
-xvreg vddl vreg 0 vreg
-.ic v(vreg)={vreg0} v(xvreg.gate)={vdd}
+xvreg vddl vreg_cell 0 vreg
+.ic v(xvreg.gate)={vdd}
+vlines vreg_cell vreg 0 $ meters the lines' current
 * thermometer held by the capture outputs, static here
 xliner a0r a32r 0 vpwr
 + vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
@@ -147,44 +147,48 @@ xreplica outt repp repn vpwr 0 replica
 xrxr repp repn fb pd vpwr 0 rx
 xbufr fb fbb vpwr 0 clkbuf
 
+* VREG PRESET
+* The switch holds VREG at VREG_SET from the operating point until RELEASE. A measured run keeps it
+* closed until both lines are full, so the follower takes over their current at its own level. Released
+* at time 0, VREG would first rise by several mV on the current that the idle lines do not draw yet.
+.param release=2p
+vset vreg_set 0 {vdd-0.1}
+vset_on set_on 0 pwl(0 1 {release} 1 {release+1p} 0)
+sset vreg vreg_set set_on 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0 ron=1m roff=1t
+
+* EQUILIBRIUM
+* A second regulator, idle in the transient, whose resistive load is set to the lines' own V/I
+xvregdc vddl vreg_dc 0 vreg
+rlines_dc vreg_dc 0 1g
+
 .tran 2p 80.5n 0 10p
 
 .control
-* VREG PRESET
-* Four short runs without ripple at the deck's count. At time 0 the lines are idle while the follower
-* already carries its loaded current, so VREG steps up by several mV before it settles, with a time
-* constant of about 20 ns. The drift between two cycle averages 5 ns apart is close to linear in the
-* preset, so a secant on it gives the preset from which VREG stays flat once the lines run. The
-* second run steps from the first by 20 ns of its drift, within 150 mV. This bench takes one run more
-* than the line bench, because a few mV left on VREG would drift through the long run into the figure.
-set preset = 1.6
-set last_preset = 0
-set last_drift = 0
-foreach pass 1 2 3 4
-  alterparam vreg0 = $preset
-  reset
-  tran 2p 10.3n 0 10p
-  meas tran vreg_a avg v(vreg) from=3.95n to=5.2n
-  meas tran vreg_c avg v(vreg) from=8.95n to=10.2n
-  let drift = (vreg_c - vreg_a) / 5e-9
-  let this_preset = $preset
-  let step = drift * 20e-9
-  if abs(step) > 0.15
-    let step = 0.15 * step / abs(step)
-  end
-  let next = this_preset + step
-  if $pass > 1
-    if abs(drift - $last_drift) > 1e3
-      let next = this_preset - drift * (this_preset - $last_preset) / (drift - $last_drift)
-    end
-  end
-  set last_preset = "$preset"
-  set last_drift = "$&drift"
-  set preset = "$&next"
-  let drift_mv = 1e3 * (vreg_c - vreg_a)
-  set last_drift_mv = "$&drift_mv"
+save v(vreg) v(vpwr) v(dllclkt) v(a0f) i(vlines) v(vreg_dc)
+* LINE CURRENT
+* One short run from the switch's default level. Over two cycles after the fall line's first output
+* edge every unit of both lines switches, and the lines draw C V f, so the load is taken as a resistance.
+tran 2p 10n 0 10p
+let half_line = v(vreg)[0] / 2
+let a0f_first = -1
+meas tran a0f_first when v(a0f)=$&half_line rise=1
+let load_from = a0f_first + 0.5 * 1.25e-9
+let load_to = load_from + 2 * 1.25e-9
+if a0f_first < 0 | load_to > 10e-9
+  echo "linebuf: the lines were not running within 10 ns"
+  quit
 end
-alterparam vreg0 = $preset
+meas tran lines_current avg i(vlines) from=$&load_from to=$&load_to
+meas tran lines_level avg v(vreg) from=$&load_from to=$&load_to
+let load = lines_level / lines_current
+set release = "$&load_from"
+
+* EQUILIBRIUM
+alter rlines_dc = $&load
+op
+let level = v(vreg_dc)
+set preset = "$&level"
 
 * RIPPLE
 * The ripple starts at 0 with the run. Its own start-up term decays with the VREG time constant (about
@@ -192,8 +196,12 @@ alterparam vreg0 = $preset
 * period). What is left of that term adds to the figure.
 * VREG is averaged over each clock cycle, which leaves the 20 MHz ripple without the edge steps.
 alterparam ripple = 25m
+alterparam release = $release
 reset
-run
+alter vset = $preset
+tran 2p 80.5n 0 10p
+meas tran vreg_first find v(vreg) at=10p
+echo "linebuf: ripple run starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
 let tck = 1.25e-9
 let latest = -1
@@ -225,6 +233,8 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
   end
 end
 meas tran vreg_mean avg v(vreg) from=25n to=78.75n
+meas tran vreg_early avg v(vreg) from=25n to=28.75n
+meas tran vreg_late avg v(vreg) from=75n to=78.75n
 
 * FIGURES
 if failed = 0
@@ -234,9 +244,9 @@ if failed = 0
   let delay_per_mv_ps = ripple_delay_pp_ps / vreg_ripple_mv
   let vreg_v = vreg_mean
   let vreg_preset_v = $preset
-  let vreg_preset_drift_mv = $last_drift_mv
+  let vreg_drift_mv = 1e3 * (vreg_late - vreg_early)
   print ripple_delay_pp_ps vreg_ripple_mv vreg_rejection_db delay_per_mv_ps
-  print vreg_v vreg_preset_v vreg_preset_drift_mv
+  print vreg_v vreg_preset_v vreg_drift_mv
 else
   echo "linebuf: DLLCLKT has fewer than 44 rises after 25 ns"
 end
