@@ -17,7 +17,6 @@ lemur-strobe line unit bench: forward and backward unit delay of the rise line a
 
 .options method=trap klu
 .param tck=1.25n t_ck0=200p
-.param vreg0=1.6
 .param fwd=1
 
 * SUPPLIES
@@ -49,8 +48,9 @@ xdivbp divclkb iclkb vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=
 xdivbn divclkb iclkb 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * LINES
-xvreg vddl vreg 0 vreg
-.ic v(vreg)={vreg0} v(xvreg.gate)={vdd}
+xvreg vddl vreg_cell 0 vreg
+.ic v(xvreg.gate)={vdd}
+vlines vreg_cell vreg 0 $ meters the lines' current
 * The rise line runs forward (fwd=1) from a launch at A0, or is held at count 31 (fwd=0). The fall
 * line is held at count 31 in both, so VREG carries a line load in the forward run too.
 vfe fe 0 {vdd*fwd}
@@ -159,45 +159,58 @@ xoutb outb dllclkb vpwr 0 outbuf
 xreplica outt repp repn vpwr 0 replica
 xrxr repp repn fb pd vpwr 0 rx
 
+* VREG PRESET
+* The switch holds VREG at VREG_SET from the operating point until RELEASE. A measured run keeps it
+* closed until both lines are full, so the follower takes over their current at its own level. Released
+* at time 0, VREG would first rise by several mV on the current that the idle lines do not draw yet.
+.param release=2p
+vset vreg_set 0 {vdd-0.1}
+vset_on set_on 0 pwl(0 1 {release} 1 {release+1p} 0)
+sset vreg vreg_set set_on 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0 ron=1m roff=1t
+
+* EQUILIBRIUM
+* A second regulator, idle in the transient, whose resistive load is set to the lines' own V/I
+xvregdc vddl vreg_dc 0 vreg
+rlines_dc vreg_dc 0 1g
+
 .tran 2p 13n 0 10p
 
 .control
+save v(vreg) v(a0f) v(xliner.xfirst.a1) v(xliner.xfirst.a7) v(xliner.xfirst.a13) v(xliner.xsecond.a3) v(xliner.xsecond.a9) v(xliner.xsecond.a15) i(vlines) v(vreg_dc)
 * HOLD AT COUNT 31
 alterparam fwd = 0
-* VREG PRESET
-* Three short runs without ripple at the deck's count. At time 0 the lines are idle while the follower
-* already carries its loaded current, so VREG steps up by several mV before it settles, with a time
-* constant of about 20 ns. The drift between two cycle averages 5 ns apart is close to linear in the
-* preset, so a secant on it gives the preset from which VREG stays flat once the lines run. The
-* second run steps from the first by 20 ns of its drift, within 150 mV.
-set preset = 1.6
-set last_preset = 0
-set last_drift = 0
-foreach pass 1 2 3
-  alterparam vreg0 = $preset
-  reset
-  tran 2p 10.3n 0 10p
-  meas tran vreg_a avg v(vreg) from=3.95n to=5.2n
-  meas tran vreg_c avg v(vreg) from=8.95n to=10.2n
-  let drift = (vreg_c - vreg_a) / 5e-9
-  let this_preset = $preset
-  let step = drift * 20e-9
-  if abs(step) > 0.15
-    let step = 0.15 * step / abs(step)
-  end
-  let next = this_preset + step
-  if $pass > 1
-    if abs(drift - $last_drift) > 1e3
-      let next = this_preset - drift * (this_preset - $last_preset) / (drift - $last_drift)
-    end
-  end
-  set last_preset = "$preset"
-  set last_drift = "$&drift"
-  set preset = "$&next"
-end
-alterparam vreg0 = $preset
 reset
-run
+
+* LINE CURRENT
+* One short run from the switch's default level. Over two cycles after the fall line's first output
+* edge every unit of both lines switches, and the lines draw C V f, so the load is taken as a resistance.
+tran 2p 10n 0 10p
+let half_line = v(vreg)[0] / 2
+let a0f_first = -1
+meas tran a0f_first when v(a0f)=$&half_line rise=1
+let load_from = a0f_first + 0.5 * 1.25e-9
+let load_to = load_from + 2 * 1.25e-9
+if a0f_first < 0 | load_to > 10e-9
+  echo "lineunit: the lines were not running within 10 ns"
+  quit
+end
+meas tran lines_current avg i(vlines) from=$&load_from to=$&load_to
+meas tran lines_level avg v(vreg) from=$&load_from to=$&load_to
+let load = lines_level / lines_current
+set release = "$&load_from"
+
+* EQUILIBRIUM
+alter rlines_dc = $&load
+op
+let level = v(vreg_dc)
+set preset = "$&level"
+alterparam release = $release
+reset
+alter vset = $preset
+tran 2p 13n 0 10p
+meas tran vreg_first find v(vreg) at=10p
+echo "lineunit: hold run starts VREG at $&vreg_first V"
 let half_line = mean(v(vreg)) / 2
 let a31_fall = -1
 let a1_fall = -1
@@ -213,18 +226,29 @@ meas tran vreg_hold avg v(vreg) from=$&a31_fall to=$&a1_fall
 let backward_delay = a1_fall - a31_fall
 set backward = "$&backward_delay"
 set hold_vreg = "$&vreg_hold"
+let drift_from = a1_fall - 1.25e-9
+let drift_to = a31_fall + 1.25e-9
+meas tran vreg_early avg v(vreg) from=$&a31_fall to=$&drift_to
+meas tran vreg_late avg v(vreg) from=$&drift_from to=$&a1_fall
+let vreg_move = 1e3 * (vreg_late - vreg_early)
+set drift = "$&vreg_move"
 
 * FORWARD RUNS
 * VREG cannot follow the load within one acquisition, so the forward unit is wanted at the level of the
 * held line. Two forward runs start at that level and 30 mV below it, and the forward delay is
-* interpolated to the hold level from the VREG average over each edge's flight.
+* interpolated to the hold level from the VREG average over each edge's flight. The switch opens at
+* 2 ps here, before the launch.
 alterparam fwd = 1
+alterparam release = 2p
 set failed = 0
 foreach shift 0 0.03
-  let start = $hold_vreg - $shift
-  alterparam vreg0 = $&start
+  let start_level = $hold_vreg - $shift
+  set start = "$&start_level"
   reset
-  run
+  alter vset = $start
+  tran 2p 13n 0 10p
+  meas tran vreg_first find v(vreg) at=10p
+  echo "lineunit: forward run starts VREG at $&vreg_first V"
   let half_line = mean(v(vreg)) / 2
   let a1_rise = -1
   let a31_rise = -1
@@ -253,7 +277,10 @@ if $failed = 0 & unit_bwd_ps > 0
   let unit_mismatch_pct = 100 * (forward / $backward - 1)
   let vreg_hold_v = $hold_vreg
   let unit_supply_ps_per_mv = slope / 30 * 1e12 * 1e-3
+  let vreg_preset_v = $preset
+  let vreg_drift_mv = $drift
   print unit_fwd_ps unit_bwd_ps unit_mismatch_pct vreg_hold_v unit_supply_ps_per_mv
+  print vreg_preset_v vreg_drift_mv
 else
   echo "lineunit: an edge was not found"
 end

@@ -231,8 +231,8 @@ The acquisition scheme that answers R12 to R14 and R18 is described in ``doc/acq
    * - R20
      - The line bench ran on an ideal rail and the loop preset VREG from another deck.
      - Moderate
-     - Every line bench runs on the ``vreg`` cell, with VREG preset by a secant on its drift over
-       three short runs.
+     - Every line bench runs on the ``vreg`` cell. VREG is held through a switch at the level where
+       a second regulator carries the lines' own average current, until both lines are full.
      - ``line``, ``lineunit`` and ``linebuf`` benches. The blocks bench's forward and backward units
        still differ from the line bench's (``unit_figures`` in ``signoff/pending``).
    * - R21
