@@ -167,7 +167,7 @@ sset vreg vreg_set set_on 0 preset_switch
 xvregdc vddl vreg_dc 0 vreg
 rlines_dc vreg_dc 0 1g
 
-.tran 2p 15.5n 0 10p
+.tran 2p 16.75n 0 10p
 
 .control
 save v(vreg) v(vpwr) v(dllclkt) v(a0r) v(a0f) v(iclk) v(iclkb) v(q) v(fout) v(outt) i(vlines) v(vreg_dc)
@@ -208,7 +208,7 @@ alterparam bit4 = 0
 alterparam release = $release
 reset
 alter vset = $preset
-tran 2p 15.5n 0 10p
+tran 2p 16.75n 0 10p
 meas tran vreg_first find v(vreg) at=10p
 echo "line: code 0 starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
@@ -265,7 +265,7 @@ alterparam bit4 = 1
 alterparam release = $release
 reset
 alter vset = $preset
-tran 2p 15.5n 0 10p
+tran 2p 16.75n 0 10p
 meas tran vreg_first find v(vreg) at=10p
 echo "line: code 16 starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
@@ -355,7 +355,7 @@ alterparam bit4 = 1
 alterparam release = $release
 reset
 alter vset = $preset
-tran 2p 15.5n 0 10p
+tran 2p 16.75n 0 10p
 meas tran vreg_first find v(vreg) at=10p
 echo "line: code 31 starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
