@@ -222,6 +222,10 @@ meas tran a19_fall when v(xliner.xsecond.a3)=$&half_line fall=1 td=$&a25_fall
 meas tran a13_fall when v(xliner.xfirst.a13)=$&half_line fall=1 td=$&a19_fall
 meas tran a7_fall when v(xliner.xfirst.a7)=$&half_line fall=1 td=$&a13_fall
 meas tran a1_fall when v(xliner.xfirst.a1)=$&half_line fall=1 td=$&a7_fall
+if a31_fall < 0 | a1_fall < 0
+  echo "lineunit: the held line lost the edge between A31 and A1"
+  quit
+end
 meas tran vreg_hold avg v(vreg) from=$&a31_fall to=$&a1_fall
 let backward_delay = a1_fall - a31_fall
 set backward = "$&backward_delay"
