@@ -320,14 +320,32 @@ schematic unless marked as model figures.
 
 - **VREG start-up step.** A VREG preset to its settled level did not start settled. At time 0 the lines
   are still idle while the follower already carries its loaded current, so VREG rose by about 7 mV (tt,
-  count 16) before decaying back. Each bench now finds its preset from three short runs, by a secant on the
-  VREG drift between two cycle averages.
+  count 16) before decaying back. A preset found by a secant on the VREG drift over three short runs
+  answered it first. The preset switch of each bench now stays closed until both lines are full.
 - **Aitken fit with the larger plate.** The first preset search fitted one exponential to three cycle
   averages. With 620 pF the decay over 5 ns is almost a straight line and the fit put VREG 150 mV low at
   ss_hot. The secant on the drift replaced it.
+- **Slow preset search.** The secant took three runs of 10.3 ns in every line and lineunit deck and four
+  in the linebuf deck, about a third of the line bench's time, and the line bench also runs 20 mismatch
+  samples in CI. It had been taken for ineffective, on the grounds that `alterparam` and `reset` leave
+  `.ic v(vreg)={vreg0}` at its first value. That does not hold in ngspice 45: a two-node deck takes every
+  new value, and the line bench's three passes at tt averaged 1.604, 1.608 and 1.614 V over their first
+  cycles. The search did fail where VREG starts above its level, because the follower then stops sourcing
+  and only the load discharges 620 pF. At ss_hot and count 31 its last pass was still falling by 2 mV in
+  5 ns at 1.498 V (linebuf), and the lineunit hold run sat at 1.496 V, where the regulator's level for the
+  lines' current is 1.473 V. Each bench now meters the lines' current through a 0 V source over two cycles
+  of one short run, loads an idle second vreg instance with the lines' own V/I and takes its operating
+  point as the preset. The load is a resistor rather than a current source, because the lines draw C V f.
+  A switch holds VREG at that level until both lines are full, and every run prints VREG at its start. At
+  tt the duty, ripple and unit figures are unchanged within 0.6 ps and 0.01 %, VREG moves by less than
+  0.2 mV over the measured cycles, and the benches run in about 0.7 of their former time. At ss_hot the held
+  line at count 31 now loses the edge in the lineunit bench as well as in the linebuf bench (full count at
+  ss_hot, below).
 - **Unsettled first cycles.** At ss_hot and code 31 the duty still moved from 47.7 % to 50.8 % over the
   first four cycles taken. Duty is now taken from 3.5 periods after the first DLLCLKT edge, and
-  duty_settle_pct prints the change between the first and last cycle.
+  duty_settle_pct prints the change between the first and last cycle. At ss_hot and code 31 the first
+  DLLCLKT rise comes a cycle later than at the other codes, and the fifth rise taken fell outside the
+  15.5 ns run, so the run is now one cycle longer (16.75 ns).
 - **Undecided latches in the standby operating point.** The operating point left the capture's count
   latches near mid-rail, with 200 uA of crossover current. The held count and the launch latches are now
   initial conditions, and the current is taken after 20 ns of transient.
