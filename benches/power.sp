@@ -5,8 +5,11 @@ lemur-strobe analog power at 800 MHz: the whole output path in hold, open loop a
 .param tck=1.25n
 .param t_ck0=200p
 .param t_run=20n
-* The corner is told by its supply. Operating counts at 800 MHz: 12 at tt, 4 at ss_hot and ff_cold.
-.param count={abs(vdd-1.8) < 0.01 ? 12 : 4}
+* The corner is told by its supply. Operating counts at 800 MHz: 10 at tt, 4 at ss_hot and ff_cold.
+* VREG starts where the follower carries the lines' current at that count (1.642 V at tt, from the
+* regulator's DC curve), so the plate neither gives up nor takes charge through the window.
+.param count={abs(vdd-1.8) < 0.01 ? 10 : 4}
+.param vreg_start={abs(vdd-1.8) < 0.01 ? 1.642 : vdd-0.2}
 
 * SUPPLIES
 * Each group of blocks has its own VDD source, so the power splits by block. vprobe carries the whole
@@ -35,14 +38,15 @@ cpadn ckb 0 0.3p
 
 * CONTROLS
 * The divider leaves reset after two cycles and no acquisition is asked for, so SEL and HOLD stay low.
+* Fine code 27, where the tt loop settles
 vpd pd 0 0
 vrstn rstn 0 pwl(0 0 2.3n 0 2.35n {vdd})
 vacq acqreq 0 0
 vld ld 0 0
-vc0 c0 0 0
-vc1 c1 0 0
+vc0 c0 0 {vdd}
+vc1 c1 0 {vdd}
 vc2 c2 0 0
-vc3 c3 0 0
+vc3 c3 0 {vdd}
 vc4 c4 0 {vdd}
 
 * HELD COUNT
@@ -162,7 +166,7 @@ xoutt outt dllclkt vdd_outbuf 0 outbuf
 xoutb outb dllclkb vdd_outbuf 0 outbuf
 xreplica outt repp repn vdd_replica 0 replica
 
-.ic v(xvreg.gate)={vdd} v(vreg)={vdd-0.2}
+.ic v(xvreg.gate)={vdd} v(vreg)={vreg_start}
 .tran 2p {t_run} 0 4p
 
 * WINDOW
