@@ -38,12 +38,12 @@ xnlegn pad_n gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.281 as=0.
 * gives 0.5 V about 0.75 V. The resistors repeat the same ratio at DC, so the
 * levels are right from the operating point and hold while the clock stops.
 xcsp pad_p OUTP sky130_fd_pr__cap_mim_m3_1 w=12.605 l=12.605 $ with the shunt plate and leg drains, 0.25 pF on the pad
-xcgp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=20.331 l=20.331 $ less the 7 fF receiver input
+xcgp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=20.365 l=20.365 $ less the 4.2 fF receiver input, which fell with the receiver's tail
 xrsp pad_p OUTP VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, about 10 uA from VDD per side
 xrup VDD OUTP VSS sky130_fd_pr__res_high_po_0p35 l=100 $ sets the 0.75 V centre with the next one
 xrdp OUTP VSS VSS sky130_fd_pr__res_high_po_0p35 l=62.511 $ 0.625 of the others
 xcsn pad_n OUTN sky130_fd_pr__cap_mim_m3_1 w=6.187 l=6.187 $ quarter of the OUTP divider
-xcgn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=9.894 l=9.894 $ quarter plate, less the same receiver input
+xcgn OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=9.964 l=9.964 $ quarter plate, less the same receiver input
 xrsn pad_n OUTN VSS sky130_fd_pr__res_high_po_0p35 l=100 $ same resistors as OUTP, the ratio alone sets the levels
 xrun VDD OUTN VSS sky130_fd_pr__res_high_po_0p35 l=100
 xrdn OUTN VSS VSS sky130_fd_pr__res_high_po_0p35 l=62.511

@@ -4,15 +4,15 @@
 * Both tails take their gate from bias, the midpoint of the two load resistors, so the
 * output common mode sets the tail current and no bias input is needed. Pairs and tails
 * are low-threshold devices because regular ones starve the stage at ss and -40 C.
-xmph ptop PD VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=6.96 as=13.92 pd=48.29 ps=96.58 $ power-down switch, 2 mV drop
-xmpt ptail bias ptop VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=4.64 as=4.64 pd=32.29 ps=32.29 $ kit minimum length for lvt, about 135 uA with xmnt
-xmp1 ampb INP ptail VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ lvt keeps it on at 0.925 V common mode at ss and -40 C
-xmp2 amp INN ptail VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ matches xmp1
-xmn1 ampb INP ntail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29 $ lvt keeps it on at 0.575 V common mode
-xmn2 amp INN ntail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29 $ matches xmn1
-xmnt ntail bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=2.9 as=5.8 pd=20.29 ps=40.58 $ about 135 uA with xmpt
-xr1 amp bias VSS sky130_fd_pr__res_high_po_0p35 l=20 $ about 18.6 kohm, sets the gain and senses the output common mode
-xr2 ampb bias VSS sky130_fd_pr__res_high_po_0p35 l=20 $ matches xr1
+xmph ptop PD VDD VDD sky130_fd_pr__pfet_01v8 w=28.8 l=0.15 ad=4.176 as=8.352 pd=29.09 ps=58.18 $ power-down switch, scaled with the tail, 2 mV drop
+xmpt ptail bias ptop VDD sky130_fd_pr__pfet_01v8_lvt w=19.2 l=0.35 ad=2.784 as=2.784 pd=19.49 ps=19.49 $ 0.6 of the first size for power, about 88 uA with xmnt
+xmp1 ampb INP ptail VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.261 pd=4.18 ps=2.09 $ scaled with the tail, lvt keeps it on at 0.925 V common mode at ss and -40 C
+xmp2 amp INN ptail VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.261 pd=4.18 ps=2.09 $ matches xmp1
+xmn1 ampb INP ntail VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ scaled with the tail, lvt keeps it on at 0.575 V common mode
+xmn2 amp INN ntail VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ matches xmn1
+xmnt ntail bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=3.48 pd=12.29 ps=24.58 $ 0.6 of the first size, about 88 uA with xmpt
+xr1 amp bias VSS sky130_fd_pr__res_high_po_0p35 l=33.33 $ about 31 kohm, keeps the gain at the lower tail current and senses the output common mode
+xr2 ampb bias VSS sky130_fd_pr__res_high_po_0p35 l=33.33 $ matches xr1
 
 * POWER DOWN
 xmnpa amp PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static pull-down
@@ -26,24 +26,24 @@ xmni pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * mode moves with the input common mode, which keeps the duty cycle. In power-down both
 * sides of each pair are forced to the same level, so the cross-coupled pairs are
 * switched off there to avoid a static fight.
-xmp3 mid amp VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ with xmn3, trip point near bias
-xmn3 mid amp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt NMOS pulls the trip point down toward bias
-xmp3b midb ampb VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ matches xmp3
-xmn3b midb ampb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmn3
-xmpx1 mid midb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ under half of the driver, sharpens the crossing
-xmnx1 mid midb xfoot VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.109 pd=2.08 ps=1.04 $ under half of the driver, sharpens the crossing
-xmpx2 midb mid VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xmpx1
-xmnx2 midb mid xfoot VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.109 pd=2.08 ps=1.04 $ matches xmnx1
-xmnxf xfoot pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ carries both halves
-xmp4 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ det input, clkbuf input and wire, about 20 fF
-xmn4 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ det input, clkbuf input and wire, about 20 fF
-xmp4b outb midb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xmp4
-xmn4b outb midb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmn4
-xmpyh yhead PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ carries both halves
-xmpy1 OUT outb yhead VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ a fifth of the driver, holds the crossing
-xmny1 OUT outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a fifth of the driver, holds the crossing
-xmpy2 outb OUT yhead VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ matches xmpy1
-xmny2 outb OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmny1
+xmp3 mid amp VDD VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.15 ad=0.626 as=0.626 pd=4.9 ps=4.9 $ with xmn3, trip point near bias. Cut to 0.6 because the slow amp edge makes most of its current crowbar
+xmn3 mid amp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt NMOS pulls the trip point down toward bias, scaled with xmp3
+xmp3b midb ampb VDD VDD sky130_fd_pr__pfet_01v8 w=2.16 l=0.15 ad=0.626 as=0.626 pd=4.9 ps=4.9 $ matches xmp3
+xmn3b midb ampb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xmn3
+xmpx1 mid midb VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ under half of the driver, sharpens the crossing
+xmnx1 mid midb xfoot VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.131 as=0.065 pd=1.48 ps=0.74 $ under half of the driver, sharpens the crossing
+xmpx2 midb mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ matches xmpx1
+xmnx2 midb mid xfoot VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.131 as=0.065 pd=1.48 ps=0.74 $ matches xmnx1
+xmnxf xfoot pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.131 as=0.261 pd=1.19 ps=2.38 $ carries both halves
+xmp4 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ det input, clkbuf input and wire, about 13 fF
+xmn4 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.38 ps=3.38 $ det input, clkbuf input and wire, about 13 fF
+xmp4b outb midb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xmp4
+xmn4b outb midb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.38 ps=3.38 $ matches xmn4
+xmpyh yhead PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.348 pd=1.49 ps=2.98 $ carries both halves, scaled with xmpy1
+xmpy1 OUT outb yhead VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.087 pd=1.78 ps=0.89 $ a fifth of the driver, holds the crossing
+xmny1 OUT outb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ kit minimum, a third of the driver
+xmpy2 outb OUT yhead VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.087 pd=1.78 ps=0.89 $ matches xmpy1
+xmny2 outb OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xmny1
 
 * WIRE LOAD
 * The pair drains and the two resistors sit about 15 um apart, so each amplifier
