@@ -360,3 +360,17 @@ schematic unless marked as model figures.
   deck files of their own now (`benches/fit_*.sp`).
 - **Blocks bench past its limit.** On a loaded machine the blocks bench with the model fit and the runs
   from reset took over 10 minutes at tt. Its limit is 20 minutes and the loop's 40.
+
+## Power
+
+- **Power bench away from the operating point.** The power bench held count 12 and fine code 16 with VREG
+  preset at 1.6 V, where the tt loop settles at count 9 to 11, code 27 and 1.642 V. It now holds count 10
+  and code 27 with VREG preset at 1.642 V, and VREG moves by 0.5 mV over the window.
+- **Narrower receiver tails saved little.** Both tails at 0.7 of their width, with the load resistors
+  lengthened to match, cut the receiver current by only 12 of 238 µA at tt. The current is set by the
+  whole self-biased stack (power-down switch, tails and input pairs on the common-mode node), and most of
+  what remained was crowbar current in the rail stages. The pairs, tails and switch were scaled together,
+  and the rail stages with them (153 µA at tt, rx bench).
+- **Clock buffer at taper 6.** A first stage of 2.5/1 um in the halved clock buffer saved only 15 µW for
+  the three buffers and made ICLK 26 ps later at tt, because the slow input edge of the last stage adds
+  crowbar current. Taper 4 is kept.
