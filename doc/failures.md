@@ -369,8 +369,8 @@ schematic unless marked as model figures.
 - **Narrower receiver tails saved little.** Both tails at 0.7 of their width, with the load resistors
   lengthened to match, cut the receiver current by only 12 of 238 µA at tt. The current is set by the
   whole self-biased stack (power-down switch, tails and input pairs on the common-mode node), and the rail
-  stages, driven by the slow amplifier edge, drew nearly half of the total. The pairs, tails and switch were scaled together,
-  and the rail stages with them (153 µA at tt, rx bench).
+  stages, driven by the slow amplifier edge, drew nearly half of the total. The pairs, tails and switch
+  were scaled together, and the rail stages with them (153 µA at tt, rx bench).
 - **Clock buffer at taper 6.** A first stage of 2.5/1 um in the halved clock buffer saved only 15 µW for
   the three buffers and made ICLK 26 ps later at tt, most likely because the slower edge into the last
   stage adds crowbar current there. Taper 4 is kept.
