@@ -313,6 +313,34 @@ schematic unless marked as model figures.
   reaches VDD there, so the stage 2 latches opened and reset their plates on the way up. Raising the
   xsense2 threshold (PMOS 3.36 to 6 um, NMOS 0.64 to 0.42 um) cut fine_glitch_ps to 16, which supports
   that cause but does not remove it. The row is listed in `signoff/pending`.
+- **Unfinished swing at ss_hot, still open.** Neither banked node finishes its swing within the half
+  period at ss_hot, so each edge starts where the one before left its node. At code 31 stage1 swings
+  between 0.04 and 1.62 V and stage2 only between 0.38 and 1.47 V. A static bank at code 31 takes five
+  cycles to settle (762.8, 688.1, 667.6, 661.0 and 658.8 ps against 657.7 ps), and the first rising edge
+  after a step from 0 to 31 comes 122 ps after the settled edge. These figures are from a scratch deck
+  with RX_T and a clock buffer driving the bank into a split, 800 MHz, ss_hot. In the same deck code 16
+  settles at 494.6 ps and code 31 at 658.6 ps, so the upper half of the codes spans only 164 ps of the
+  407.8 ps range. The same swing is the likely cause of the early edge above.
+- **Four banked nodes, not taken in.** We tried a quarter of the plates on each of four banked nodes
+  (bit 0 on the first two), with one latch rank per node. Every node then reached its rail within the
+  half period, and the first edge after steps of 1, 8 and 17 codes stayed within 0.5 ps of its settled
+  edge at tt and 0.2 ps at ff_cold. Three things kept it out:
+  - The settled range at ss_hot is no longer compressed by the unfinished swing, so the ratio of the
+    ss_hot range to the ff_cold range rose from 2.15 to 2.76. With 1 um plates the bank spanned only
+    150.7 ps at ff_cold (1.98 units), and 1.06 um plates gave 170.8 ps at ff_cold but 471 ps at ss_hot.
+  - At ss_hot a node rests for only about 300 ps between the falling edge at code 31 and the next
+    rising edge. With each rank copying the one before, the stage 3 and stage 4 switches turned over
+    during their nodes' edges and the first edge after a step from 31 to 14 came 134 ps late. With every
+    rank copying the stage 1 rank and opening near mid-rail the error fell to 8.8 ps, with 10.3 ps early
+    after a step from 16 to 8.
+  - The fine bench then failed fine_glitch_free at tt (fine_glitch_ps 15, and 50 once the ranks also
+    closed on the node ahead) and at ss_hot (285 and 241). The bank current at code 16 also rose
+    from 358 uA to 529 and 557 uA at tt.
+- **Stage 1 plate reset idle at ss_hot, still open.** The stage 1 reset pulse peaks at only 0.25 V on
+  reset1 at ss_hot (scratch deck above), so the open stage1 plates are never reset there, while the
+  stage 2 pulse reaches 1.77 V. With the series PMOS of the reset1 gate widened from 0.84 to 1.68 um,
+  fine_glitch_ps at ss_hot rose from 16 to 161 (fine bench), so the gate is unchanged. The reset1
+  waveform of that run was not looked at.
 - **Bank current.** Doubling the plates and drivers raised the fine bench's supply current at code 16 and
   800 MHz from 207 to 381 uA at ss_hot (358 uA at tt, 330 uA at ff_cold).
 
