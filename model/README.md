@@ -41,11 +41,13 @@ the window closes at R_c = R_w + 1 cycle.
 From reset with ACQREQ high, q1 takes the fall after the second ICLK rise, R_c is the sixth rise and the
 first read tick the ninth, three cycles after R_c.
 
-The launch flop samples WIN on FBB delayed by t_launch = t_entry + t_sum - t_mux, and the forward run
-lasts from the launch to the freeze at R_c. The window and the freeze are both taken window_delay after
-their ICLK rise, so only the difference t_launch matters. This is the timing equation of the launch and
-freeze twins, whose entry, SUM and MUX copies cancel the hold path's extra gates. There is no half unit
-of centring, so the count read is the number of whole forward units in the run. The model times FBB
+The launch flop samples WIN on FBB delayed by t_launch = t_entry + t_sum - t_mux - t_u_fwd/2, and the
+forward run lasts from the launch to the freeze at R_c. The window and the freeze are both taken
+window_delay after their ICLK rise, so only the difference t_launch matters. This is the timing equation
+of the launch and freeze twins, whose entry, SUM and MUX copies cancel the hold path's extra gates. The
+half unit is the centring, so the count read rounds. The cells centre with two inverters in the freeze
+(about 0.7 unit), which also cover the fine bank's late first edges on the MUX path at tt and ss_hot,
+an effect the model does not carry. The model times FBB
 with t_buf, the ICLK buffer, rather than the lighter FB buffer. In the loop runs of commit 01a6832 the
 model's FBB still lands within 12 ps of the transistors', and both read the same count at all three
 corners.
