@@ -199,6 +199,8 @@ class Bench {
     if (loop.no_launch || top_.pd || loop.missed_launches > 0) {
       if (loop.missed_launches > 0) loop.missed_launches--;
       lose_launch();
+    } else if (count < 0) {
+      lose_launch();
     } else if (count >= 32) {
       top_.count_t = 0xffffffffu;
       top_.ovf = 1;
@@ -237,11 +239,11 @@ class Bench {
 
     loop.offset += loop.drift;
     top_.early = loop.early(loop.line_count, code);
-    first_stale = top_.acqreq && !last_acqreq_ && top_.count_t != 0 &&
-                  loop.first_decision_stale(loop.line_count, code);
-    if (first_stale) {
-      stale_reads++;
-      top_.early = 0;
+    first_stale = false;
+    if (top_.acqreq && !last_acqreq_ && top_.count_t != 0) {
+      first_stale = loop.first_decision_stale(loop.line_count, code);
+      if (first_stale) stale_reads++;
+      top_.early = loop.early_at_read(loop.line_count, code);
     }
 
     last_code_ = code;
@@ -315,8 +317,9 @@ static Outcome startup(Vlogic_bench_top& top, const Corner& corner, double tck) 
                                      8 * lock_tick, bench.error()));
 }
 
-// From reset at k = 2 the capture is read before the first held edge has been decided. The first SAR
-// must still end within one code of the lock point, and LOCK must come within 400 CK cycles.
+// From reset at k = 2 the first held edge leaves two cycles before the tick that reads the capture and
+// must be decided by then. The first SAR must end within one code of the lock point, and LOCK must
+// come within 400 CK cycles.
 static Outcome first_sar_step(Vlogic_bench_top& top, const Corner& corner, double tck) {
   Verdict verdict;
   Bench bench(top, corner.params, tck);
@@ -332,7 +335,7 @@ static Outcome first_sar_step(Vlogic_bench_top& top, const Corner& corner, doubl
       break;
     }
 
-  verdict.expect(bench.stale_reads == 1, format("%d capture reads before the held edge", bench.stale_reads));
+  verdict.expect(bench.stale_reads == 0, format("%d capture reads before the held edge", bench.stale_reads));
   verdict.expect(std::fabs(sar_code - target) <= 1.0, format("first SAR ends on code %d against %.1f", sar_code, target));
   verdict.expect(locked && !bench.cal_fail(), "no LOCK");
   verdict.expect(bench.first_lock >= 0 && 8 * bench.first_lock <= 400,
@@ -349,7 +352,7 @@ static Outcome sweep(Vlogic_bench_top& top, const Corner& corner, double tck) {
   int lowest = 99, highest = -1, past_line = 0;
   for (int i = 0; i < points; i++) {
     Bench bench(top, corner.params, tck);
-    bench.loop.offset = (i + 0.37) * tck / points;
+    bench.loop.offset = bench.loop.within_reach((i + 0.37) * tck / points);
     bench.start();
     int window = bench.loop.window(16);
     bench.lock_up(300);
@@ -394,6 +397,7 @@ static Outcome wide_bank(Vlogic_bench_top& top, const Corner& corner) {
   Params params = corner.params;
   params.lsb = params.u_bwd / 2.0;
   Bench bench(top, params, TCK_800);
+  bench.loop.offset = bench.loop.within_reach(0);
   bench.start();
   bench.run_until([&] { return bench.cal_fail(); }, 200);
   int fail_tick = bench.ticks;
@@ -564,10 +568,12 @@ static Outcome temperature_walk(Vlogic_bench_top& top, const Corner& corner, dou
 static Outcome drift_to_rail(Vlogic_bench_top& top, const Corner& corner, bool top_rail) {
   Verdict verdict;
   // The top rail starts at k = 2, with the run just inside count 31 to keep the held error at its least.
+  // The bottom rail starts at k = 1, because the window never reaches k = 3.
   double tck = top_rail ? 32.2 * corner.params.u_fwd : TCK_800;
   Bench bench(top, corner.params, tck);
   bench.loop.offset = bench.loop.offset_for_run(top_rail ? 31.45 : 0.3);
   if (top_rail && bench.loop.fixed(16) < tck) bench.loop.offset += tck;
+  if (!top_rail && bench.loop.launch_cycles(16) == 2) bench.loop.offset -= tck;
   bench.start();
   bool locked = bench.lock_up(200);
   bench.run(20);
@@ -1035,13 +1041,13 @@ static Outcome loss_clear_on_loss(Vlogic_bench_top& top, const Corner& corner) {
     bench.run(10);
     for (int i = 0; i < 3; i++) {
       int requests = bench.requests;
-      bench.loop.offset += 0.4 * bench.loop.tck;
+      bench.loop.offset = bench.loop.within_reach(bench.loop.offset + 0.4 * bench.loop.tck);
       bench.run_until([&] { return bench.requests > requests; }, 100);
       bench.lock_up(100);
       bench.run(10);
     }
     before = bench.read(REG_LOSS);
-    bench.loop.offset += 0.4 * bench.loop.tck;
+    bench.loop.offset = bench.loop.within_reach(bench.loop.offset + 0.4 * bench.loop.tck);
     if (pass == 0) {
       bench.run_until([&] { return bench.state() != TRACK; }, 100);
       loss_tick = bench.ticks;

@@ -152,11 +152,42 @@ struct Loop {
     return static_cast<int>(std::lround((fixed(code) + count * p.u_bwd + centring) / tck));
   }
 
-  // The first held edge leaves on the ICLK rise one tCK before the tick that reads the capture. The
-  // REF edge that decides it comes k tCK after that rise, less t_buf, so from k = 2 EARLY at that
-  // tick still holds the idle decision (late), because FB has been low since the MUX edges.
+  // ACQUISITION AND READ TICK
+  // Times are taken from the ICLK rise R_c that closes the window. The MUX passes the rises R_c - 2
+  // to R_c, the held line sends its first edge from R_c + 1, and the tick that reads the capture
+  // follows R_c + 3 by the ICLK to LCLK delay.
+  double lclk_delay() const { return 4 * p.buf; }
+
+  double read_tick() const { return 3 * tck + lclk_delay(); }
+
+  // Latest REF rise before the read tick, where the detector last sampled FB.
+  double last_ref() const { return std::ceil((read_tick() + p.buf) / tck - 1) * tck - p.buf; }
+
+  // MUX rise whose FB edge launches, in cycles before R_c (1 for R_w, 2 for R_w - 1). Only those two
+  // rises can land in the window, so a loop longer than 2 tCK + t_u_fwd/2 launches nothing (0).
+  int launch_cycles(int code) const {
+    int cycles = static_cast<int>(std::floor((fixed(code) - p.u_fwd / 2) / tck)) + 1;
+    return (cycles == 1 || cycles == 2) ? cycles : 0;
+  }
+
+  // The first held edge is decided at the REF rise k cycles after it leaves. From k = 3 at 800 MHz
+  // that rise comes after the read tick, which then sees the MUX edges' last decision.
   bool first_decision_stale(int count, int code) const {
-    return (k(count, code) - 1) * tck - p.buf > 0;
+    return (1 + k(count, code)) * tck - p.buf > last_ref();
+  }
+
+  // EARLY at the read tick. FB is the OR of the MUX pulses and the held pulses, each tCK/2 wide, and
+  // the detector calls FB early when it is high at the REF rise.
+  bool early_at_read(int count, int code) const {
+    double mux = fixed(code) - p.buf - p.entry - p.sum + p.mux;
+    double held = fixed(code) - p.buf + count * p.u_bwd + centring;
+    double ref = last_ref();
+    auto high = [&](double rise) { return rise + p.ap <= ref && ref < rise + p.ap + tck / 2; };
+    for (int edge = -2; edge <= 0; edge++)
+      if (high(edge * tck + mux)) return true;
+    for (int edge = 1; edge * tck + held + p.ap <= ref; edge++)
+      if (high(edge * tck + held)) return true;
+    return false;
   }
 
   // Forward run of the acquisition window, 0 to tCK. The launch waits t_launch after FBB, which
@@ -166,12 +197,22 @@ struct Loop {
     return value < 0 ? value + tck : value;
   }
 
-  // Count the capture reads, 32 for a run past the line.
+  // Count the capture reads, 32 for a run past the line and -1 for no launch.
   int window(int code) const {
     if (stuck_count >= 0) return stuck_count;
+    if (launch_cycles(code) == 0) return -1;
     long count = std::lround(std::floor(run(code) / p.u_fwd + acquire_error));
     if (count < 0) count = 0;
     return count > 32 ? 32 : static_cast<int>(count);
+  }
+
+  // Same phase one tCK shorter while the window cannot reach the loop at code 16, so the capture
+  // reads the same count on a lower k.
+  double within_reach(double value) const {
+    Loop trial = *this;
+    trial.offset = value;
+    while (trial.launch_cycles(16) == 0 && trial.fixed(16) > tck) trial.offset -= tck;
+    return trial.offset;
   }
 
   // Offset that leaves the held line at code 16 with the given error at this count.
@@ -179,7 +220,7 @@ struct Loop {
     Loop bare = *this;
     bare.offset = 0;
     double value = std::fmod(error_ps - bare.fixed(16) - count * p.u_bwd - centring, tck);
-    return value < 0 ? value + tck : value;
+    return within_reach(value < 0 ? value + tck : value);
   }
 
   // Offset that sets the forward run at code 16 to the given units plus the half unit of t_launch,
@@ -188,6 +229,6 @@ struct Loop {
     Loop bare = *this;
     bare.offset = 0;
     double value = std::fmod(-units * p.u_fwd - bare.fixed(16), tck);
-    return value < 0 ? value + tck : value;
+    return within_reach(value < 0 ? value + tck : value);
   }
 };
