@@ -107,9 +107,10 @@ linebuf bench times no edge.
 ### Logic
 
 The logic bench (Verilator, `logic_bench`) runs 74 cases around its loop model with the fitted
-parameters of `model/params_*.inc` and fails 13, every one listed in `tests/misses` with its cause
-(`doc/logic.md`). The Icarus reset test (`logic_reset`) finds no unknown output, and the re-acquisition
-test (`reacquire`) no failure. These are from `tclsh tests/run_tests.tcl` on f625abd.
+parameters of `model/params_*.inc` and fails 8, every one listed in `tests/misses` with its cause
+(`doc/logic.md`). Its loop model now follows the `div` cell's read tick, so the first SAR step is taken
+on the held line. The Icarus reset test (`logic_reset`) finds no unknown output, and the re-acquisition
+test (`reacquire`) no failure. These are from `tclsh tests/run_tests.tcl` on the tbmodel branch.
 
 ## Planted faults
 
@@ -120,7 +121,7 @@ drawn line16.
 
 | Fault | Slip | Row that catches it | With the fault |
 |---|---|---|---|
-| `calibrate_accepts_small_unit` | CALIBRATE checks only the upper limit of the unit in codes | `logic_bench` | 16 failed cases, with `bank_unit_2_codes` at all three corners (13 listed misses without the fault) |
+| `calibrate_accepts_small_unit` | CALIBRATE checks only the upper limit of the unit in codes | `logic_bench` | 11 failed cases, with `bank_unit_2_codes` at all three corners (8 listed misses without the fault) |
 | `fine_stages_wide` | fine-bank stage 1 and stage 2 drawn four times as wide | `lock_reset_800` | LSB 2.51 ps (tt) and 3.95 ps (ss_hot), against 13.03 ps without the fault at ss_hot; the model does not lock from reset at 800 MHz (999 cycles, 122 without the fault at ss_hot) |
 | `det_fb_pmos_narrow` | the PMOS of the second FB inverter in the detector drawn at the NMOS width | `det_offset` | EARLY never asserted over the ±16 ps search, so `det_offset_ps` is 491.5 and 16 of 32 decisions are wrong (tt and ff_cold) |
 

@@ -138,7 +138,9 @@ The bench's loop model (`tb/loop_model.h`) reads `model/params_tt.inc`, `params_
 - The launch waits t_launch = t_entry + t_sum − t_mux − t_u_fwd/2 after FBB, so the forward run is (t_u_fwd/2 − T_fixed(code)) modulo tCK, taken from 0 to tCK, and the capture reads floor(run/t_u_fwd), with 32 or more as an overflow. Count 0 therefore covers residuals of −0.5 to +0.5 forward unit.
 - The held delay is T_fixed(code) + count·t_u_bwd, and its error is that delay wrapped to ±tCK/2. One case adds a centring error to the held delay and not to the forward run.
 - EARLY is high when error + t_ap < 0. It is decided on the codes applied at one tick and sampled at the next.
-- The first held edge leaves on the ICLK rise one tCK before the tick that reads the capture, and the REF edge that decides it comes (k − 1)·tCK − t_buf after that tick. From k = 2 the read tick therefore sees the detector's idle decision (late), which the bench presents instead of the held line's.
+- The acquisition follows the `div` cell and the XSPICE model. A request made at one tick closes the window at the ICLK rise R_c five cycles later, and the next tick reads the capture at R_c + 3 cycles plus the ICLK to LCLK delay (4·t_buf, as in the XSPICE model). The MUX passes the ICLK rises R_c − 2 to R_c, and the held line sends its first edge from R_c + 1.
+- Only the MUX edges from R_c − 2 and R_c − 1 can launch inside the window, so the window reaches T_fixed(16) below 2·tCK + t_u_fwd/2 (k of 1 or 2). A longer loop fires no launch.
+- The detector samples FB at every REF rise, and FB is the OR of the MUX pulses and the held pulses, each tCK/2 wide. At the read tick the bench presents the decision of the last REF rise before it. The first held edge is decided at R_c + (1 + k) cycles − t_buf, before the read tick for k of 1 and 2, so the first SAR step is taken on the held line at the new count. In the transistor loop that margin at k = 2 is only the ICLK buffer plus about 50 ps at ss_hot (`doc/acquisition.md`), because the detector resolves slowly there.
 - A request made while PD is high, or cut by a STBY rise before the next tick, fires no launch and leaves the line's count as it was.
 
 t_rx drops out because both detector inputs pass a receiver.
@@ -149,7 +151,7 @@ t_rx drops out because both detector inputs pass a receiver.
 |---|---|---|
 | Start-up | `startup_` each corner at 533 and 800 MHz | LOCK within 200 ticks and held 200 more, count equal to the window's, one request, CALIBRATE run, `unit_lsb` within 2 of t_u/t_lsb, final error within one LSB of −t_ap |
 | T_fixed sweep | `sweep_` each corner at 533 and 800 MHz | 24 offsets over one tCK, each locking at the window's count without CAL_FAIL. An offset whose run passes the line must give CAL_FAIL. |
-| First SAR step | `first_sar_before_held_edge_ss_hot_800` | From reset at k = 2 the capture is read once before the held edge is decided. The first SAR still ends within one code of the lock point, and LOCK comes within 400 CK cycles. |
+| First SAR step | `first_sar_before_held_edge_ss_hot_800` | From reset at k = 2 the first held edge is decided before the tick that reads the capture. The first SAR ends within one code of the lock point, and LOCK comes within 400 CK cycles. |
 | Calibration | `bank_0p8_unit_`, `bank_unit_2_codes_`, `residual_plus_1_`, `residual_minus_1_` at each corner, `calibrate_at_count_31`, `calibrate_at_count_0_ratio_13` | A bank of 0.8 unit and a unit of 2 codes give CAL_FAIL. Residuals of ±1 unit (the held line set to zero error at count 6, the capture reading 7 or 5) and the forced step down at count 31 calibrate and lock. At ff_cold with t_u/t_lsb = 13, a run of 0.05 unit and a held delay 0.3 unit longer leave count 0 with a residual of −0.25 unit, which must calibrate and lock at count 0. |
 | Re-acquisition | `reacquire_near_top`, `reacquire_near_bottom` | after a 0.4·tCK phase step from code 27 or more (3 or less), one request with code 16, relock at the window's count, loss counter 1 |
 | Interrupted re-acquisition | `reacquire_standby`, `reacquire_standby_late_lclk`, `reacquire_enable_clear`, `reacquire_standby_on_retry` | A standby (LCLK stopping at once, or after one more edge) or an enable clear lands on each of the 8 ticks from the entry to ACQUIRE on. Every run relocks at the window's count with LOCK dropped once, loss counter 1 and no CALIBRATE. With the first request missing its launch and a standby cutting the second, the part must not stay in CAL_FAIL and relocks after a new calibration. |
@@ -168,24 +170,25 @@ Every case also fails on a request without code 16 for a whole tick, a `count_ld
 
 ### Results
 
-From `signoff sim signoff/dll.toml logic_bench --corner tt`, `logic_reset` and `reacquire`, 2026-12-20: `cases = 74`, `failures = 13`, `unknown_outputs = 0`, `reacquire_failures = 0`. `tclsh tests/run_tests.tcl` gives 162 passed and 13 failed, all 13 listed in `tests/misses`, and the planted fault `calibrate_accepts_small_unit` is caught (16 failures). The loop model used the fitted parameter files of the tt, ss_hot and ff_cold blocks runs. Start-up in that run:
+From `tclsh scripts/logic_bench.tcl` and `tclsh scripts/logic_reset.tcl` with the loop model on the `div` cell's timing: `cases = 74`, `failures = 8`, `unknown_outputs = 0`. `tclsh tests/run_tests.tcl` gives 245 passed and 8 failed, all 8 listed in `tests/misses`, and the planted fault `calibrate_accepts_small_unit` is caught (11 failures). The loop model used the fitted parameter files of the tt, ss_hot and ff_cold blocks runs. Start-up in that run:
 
 | Corner | 533 MHz count (k) | 800 MHz count (k) | `unit_lsb` (t_u_bwd/t_lsb) | LOCK, ticks |
 |---|---|---|---|---|
 | tt | 5 (1) | 12 (2) | 10 and 10 (10.91) | 19, 19 |
-| ss_hot | 0 (1) | 4 (2) | 12 and 14 (10.69) | 19, 23 |
+| ss_hot | 0 (1) | 4 (2) | 12 and 10 (10.69) | 19, 19 |
 | ff_cold | 12 (1) | 4 (1) | 14 and 14 (13.29) | 19, 19 |
 
-Stimuli are derived from the parameters at run time. `frequency_out_of_range` runs at T_fixed(16) + 32.2·t_u_fwd (4483 ps at tt), the residual cases set the held line to zero error at count 6, `drift_top_rail` runs at 32.2 forward units with the run at 31.45 units on k = 2, and `calibrate_at_count_31` shortens the held delay by 31·(t_u_bwd − t_u_fwd), because a fitted line always leaves count 31 with the code below 16.
+Stimuli are derived from the parameters at run time. A stimulus whose loop at code 16 lies beyond the window's reach is run one tCK shorter, which gives the same run and count on a lower k. This applies to the sweep offsets, the residual cases, `bank_unit_2_codes_` (whose wide LSB lengthens T_fixed(16)) and the phase steps of `register_loss_clear_on_loss`, and `drift_bottom_rail_` starts at k = 1 so that its re-acquisition lands on k = 2. `frequency_out_of_range` runs at T_fixed(16) + 32.2·t_u_fwd (4483 ps at tt), the residual cases set the held line to zero error at count 6, `drift_top_rail` runs at 32.2 forward units with the run at 31.45 units on k = 2, and `calibrate_at_count_31` shortens the held delay by 31·(t_u_bwd − t_u_fwd), because a fitted line always leaves count 31 with the code below 16.
 
-Thirteen cases fail and are listed as missed (`signoff/pending`, `dll:spec:logic_bench`, and `tests/misses`):
+Eight cases fail and are listed as missed (`signoff/pending`, `dll:spec:logic_bench`, and `tests/misses`):
 
 - The window gives count 0 to residuals of −0.5 to +0.5 forward unit. Count 0 with FB late needs a code below 16, CALIBRATE can only step up from count 0, and the second SAR ends on code 1. One sweep offset fails this way at every corner and frequency but tt at 800 MHz, and so does `calibrate_at_count_0_ratio_13`.
 - t_u_bwd exceeds t_u_fwd (by 5.9, 5.1 and 3.1 ps), so the held error grows by that difference a count. At tt count 16 holds FB 139 ps late in the 533 MHz sweep, and count 31 at least 133 ps late, so the first SAR ends on code 1 (`sweep_tt_533`, `drift_top_rail`). The top rail case passes at ss_hot and ff_cold.
-- At k = 2 the first SAR step is taken on the idle decision. Where FB is early it goes the wrong way: `startup_ss_hot_800` and `first_sar_before_held_edge_ss_hot_800` end the first SAR on code 15 for 19.3 and calibrate to 14 for 10.7, and the three `residual_minus_1_` cases end the SAR on code 31.
 - In `temperature_walk_ff_cold_800` LOCK rises at count 19 while the code is still walking back from the last drift block, at code 14, which is 6.1 ps from the lock point and 0.2 ps beyond the one-LSB limit. From the next tick the loop dithers on codes 15 and 16.
 
-The first SAR step could be taken one tick after the capture is read, but that puts the SAR of the 40-cycle transistor run (request at reset release, read at the next tick, four SAR ticks) past its 36-cycle lock limit, so the RTL is unchanged. Two remedies keep the four ticks and have not been tried. The logic can hold code 16 on the read tick and run steps of 8, 4 and 2, which leaves TRACK one code to walk, or the sequencer can release SUM a cycle earlier so that the held edge is decided before the read tick.
+With the earlier divider the loop model read the capture one cycle after the first held edge left, so at k = 2 the first SAR step was taken on the detector's idle decision. `startup_ss_hot_800`, `first_sar_before_held_edge_ss_hot_800` and the three `residual_minus_1_` cases failed that way. The `div` cell's read tick, three cycles after R_c, decides the first held edge in time, and those five cases now pass with the RTL unchanged. `first_sar_before_held_edge_ss_hot_800` now checks that the read tick sees the held edge, where it used to check that it did not.
+
+The window's reach is a limit of the cells rather than of the logic. At 800 MHz a loop longer than 2·tCK + t_u_fwd/2 (2.55 ns at tt, 2.57 ns at ss_hot) cannot be acquired, and the logic ends in CAL_FAIL after two requests. At ss_hot T_fixed(16) is 1.90 ns, which leaves about 0.67 ns of drift.
 
 We also ran the ngspice model (`model/run.tcl -cold 1 -cycles 300`, each corner at 1.25 and 1.876 ns, 2026-12-20) from reset with the logic as it was before the standby, hold, override and loss-counter changes, which leave the start-up sequence unchanged. That run was not repeated with the present logic. It used a copy of `model/` whose `compile.tcl` passes `START_MODE` and `START_LSB`. It used the budget parameter values and locked at cycles 90 to 107, with final errors from −6.1 to +2.8 ps. The committed `model/compile.tcl` and `scripts/loop.tcl` still pass the old parameters and stop in iverilog until they are changed (`signoff/pending`, `loop_logic_params`).
 
