@@ -309,3 +309,86 @@ with cases run on the logic bench's loop model.
        units at ff_cold, or a window that never reads count 0 with FB late) and is not built.
      - Logic bench case ``calibrate_at_count_0_ratio_13`` and the sweep cases that reach count 0,
        listed misses; ``dll:spec:logic_bench`` in ``signoff/pending``.
+
+Review of the regulator level, the centring and the lighter clocks
+------------------------------------------------------------------
+
+A reader new to the design read the changes that start VREG at the operating level, add the centring
+delay to the freeze, lighten the receivers and clock buffers and align the model's divider with the
+cells. The scratch figures in the failing cases are that reader's own decks (schematic, estimates where
+marked).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The centring (about 0.7 unit) was sized at 800 MHz at tt and ss_hot, where the fine bank's late
+       first MUX-path edges shorten the run. At ff_cold and at 533 MHz they are absent, and the halved
+       clock buffer adds about 0.15 unit more of t_B - t_B' (scratch: 19 to 33 ps at ff_cold), so the
+       count may read one high there.
+     - Serious
+     - None yet. The fine bank's settling (``fine_settling``) is the cause to remove; the centring
+       can then return to half a unit.
+     - ``loop`` bench at every corner (count read against the needed count, printed); the acquisition
+       bench sweep at 800 and 533 MHz (``acquisition_centring`` in ``signoff/pending``).
+   * - V2
+     - The loop starts VREG at the operating count's level, but in silicon VREG sits near its unloaded
+       level before the first acquisition and after standby. A load step from none to count 11 takes
+       VREG from 1.769 to 1.646 V in 200 ns at tt (scratch), so the count is read about one unit high
+       and the delay then drifts by about 1 ps a cycle through the SAR and CALIBRATE.
+     - Serious
+     - None yet (a regulator whose level does not move with the count, or a model of its settling).
+     - Not covered: ``vreg_settling`` in ``signoff/pending`` (a 200-cycle loop run from the unloaded
+       level, and a first-order VREG in the model from reset and from a standby exit).
+   * - V3
+     - The blocks bench's count-31 deck starts at the operating count's level, 150 mV above the
+       level that count draws at ss_hot, so line_reach_ns is taken on a line that can hold its full
+       count, while at 1.473 V the held line loses the edge (lineunit, linebuf).
+     - Serious
+     - None yet.
+     - ``supply_ripple`` and ``line_full_count`` in ``signoff/pending``.
+   * - V4
+     - The model centres by half a forward unit and times FBB with the ICLK buffer, while the cells
+       centre by about 0.7 unit and carry t_B - t_B'; at ff_cold they can read counts one apart.
+     - Moderate
+     - None yet.
+     - ``loop`` bench, ``model_agreement`` row at every corner.
+   * - V5
+     - The divider bench clocks the divider from its own inverter, not from the halved clock buffer
+       into the ICLK load, so its margins are no longer pessimistic.
+     - Moderate
+     - None yet.
+     - Not covered: ``div_clock`` in ``signoff/pending``.
+   * - V6
+     - The centring delays the count load by 57 to 104 ps; the margin to the first ICLK edge at the
+       selected entry at ss_hot has not been measured.
+     - Moderate
+     - None yet.
+     - Not covered: ``acquisition_centring`` in ``signoff/pending`` (count-load time in the
+       acquisition table).
+   * - V7
+     - The receivers' input pairs at 0.6 of their area raise offset by about 1.3 times and the
+       input noise by 37 % (scratch ``.noise`` at tt), and neither the mismatch run of the receivers
+       nor the jitter budget measures it.
+     - Low
+     - None.
+     - ``duty_mismatch`` (line bench, 20 samples in CI); the random-jitter budget (``budget`` in
+       ``signoff/pending``).
+   * - V8
+     - The power bench holds its operating count and VREG from an earlier loop, so its split does not
+       follow design changes.
+     - Moderate
+     - The figure that gates is the loop's ``power_mw`` at its own count.
+     - ``loop`` bench, ``power_analog`` row at tt.
+   * - V9
+     - The line benches hold VREG through a switch until both lines are full, so they no longer show
+       the start-up step.
+     - Low
+     - Accepted: the step is a bench artefact, and the loop shows the step after an acquisition.
+     - ``loop`` bench.
