@@ -309,6 +309,16 @@ with cases run on the logic bench's loop model.
        units at ff_cold, or a window that never reads count 0 with FB late) and is not built.
      - Logic bench case ``calibrate_at_count_0_ratio_13`` and the sweep cases that reach count 0,
        listed misses; ``dll:spec:logic_bench`` in ``signoff/pending``.
+   * - L6
+     - With the window's reach modelled, only the MUX edges from R_c - 2 and R_c - 1 can launch, so at
+       800 MHz a loop longer than 2 tCK + t_u/2 (T_fixed at code 16 above about 2.55 ns at tt) is
+       never acquired, and a bottom-rail re-acquisition from k = 2 cannot land on k = 3. At ss_hot
+       T_fixed at code 16 is 1.90 ns, which leaves 0.67 ns for drift.
+     - Moderate
+     - None in the logic. The logic bench's stimuli that reached beyond the window now run one tCK
+       shorter (the same count on a lower k), and the bottom-rail drift case starts at k = 1
+       (``doc/logic.md``).
+     - Logic bench loop model (window reach); the drift case of the model (+20 % from lock).
 
 Review of the regulator level, the centring and the lighter clocks
 ------------------------------------------------------------------
