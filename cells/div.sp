@@ -127,21 +127,10 @@ xout_nd out_n drive VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 p
 * OUT is HOLD for the capture and the launch: high from the HOLD rise until the freeze.
 .subckt freeze ICLK CLOSE HOLD OUT VDD VSS
 
-* CENTRING
-* A run of exactly N units reads N or N - 1, and at tt and ss_hot the first MUX-path FB edges also
-* leave the fine bank late, so the run came out 40 to 50 ps short of the held count's need. Two
-* inverters lengthen the freeze by about 0.7 unit at every corner (75, 104 and 57 ps at tt, ss_hot
-* and ff_cold), which turns the read into rounding.
-xcen1_p cen_b ICLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcen1_n cen_b ICLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcen1_c cen_b VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ sets the delay
-xcen2_p cen cen_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcen2_n cen cen_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * MUX COPY
-xmux_na mux_b cen mux_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ copy of the SUM's MUX gate
+xmux_na mux_b ICLK mux_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ copy of the SUM's MUX gate
 xmux_nb mux_m CLOSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
-xmux_pa mux_b cen VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmux_pa mux_b ICLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmux_pb mux_b CLOSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmux_p muxq mux_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmux_n muxq mux_b mux_low VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13

@@ -549,7 +549,9 @@ proc model_fit::compare {params stimulus delay_pairs} {
         puts [measure::figure model_dev_shared_ps [deviation $shared $partners [dict get $info tck]] 1e12]
         set dev 999e-12
     }
-    puts [measure::figure model_dev_ps $dev 1e12]
+    # The row limits the size of the worst difference; its sign (model later) is printed beside it.
+    puts [measure::figure model_dev_signed_ps $dev 1e12]
+    puts [measure::figure model_dev_ps [expr {abs($dev)}] 1e12]
     puts [measure::figure model_compare_run_s [dict get $result seconds]]
     return $dev
 }
