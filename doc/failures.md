@@ -216,11 +216,21 @@ schematic unless marked as model figures.
   wrong way (ss_hot ended on code 15 instead of 19 in the model and the logic bench). LCLK now first
   rises two cycles later, so every read tick comes three cycles after R_c, and the fourth SAR decision
   of the 40-cycle run falls on cycle 32.
-- **No lock at tt or ss_hot after the merge** (open, `make loop CORNER=tt` and `CORNER=ss`, 2026-12-20,
-  schematic). At tt the acquisition reads 11 against 10.82 needed and the first held edges are within
-  2 ps, but the error then climbs by about 2 ps a cycle to the end of the run, so the SAR ends on code 17
-  at +47 ps. At ss_hot the count read is 3 against 3.61, the SAR steps all go the right way and the bank
-  ends on code 31 at -67 ps. The drift at tt and the low read at ss_hot are the next items.
+- **No lock at tt or ss_hot after the merge** (`make loop CORNER=tt` and `CORNER=ss`, 2026-12-20,
+  schematic). At tt the acquisition read 11 against 10.82 needed, but the error then climbed by about
+  2 ps a cycle to the end of the run, so the SAR ended on code 17 at +47 ps. At ss_hot the count read
+  was 3 against 3.61 and the bank ended on code 31 at -67 ps. The drift was VREG drooping from a preset
+  at its unloaded level (loop bench section); with VREG at the operating level both corners lock.
+- **Count read one low, then one high** (loop bench at three corners, 2026-12-20, schematic). With VREG
+  at the operating level the count read 9 where the held line needs 10.2 units at tt, and 3 where it
+  needs 4.1 at ss_hot, while ff_cold read 3 for 3.0. The run came out 40 to 50 ps short at tt and
+  ss_hot only, because the fine bank's nodes do not finish their swing within a half period there, so
+  the first MUX-path edges after the switch leave the bank late. Two inverters of centring in the
+  freeze (about 0.7 unit) together with the lighter clock buffers, whose ICLK-to-FBB difference adds
+  about 0.15 unit, then read 11 for 9.7 at tt (fine code 1 at the end) and 4 for 3.3 at ss_hot, with
+  coarse lock in 6 and 5 cycles (`signoff sim signoff/dll.toml loop --corner tt,ss_hot,ff_cold`, commit
+  with the centring). The centring was taken out again. The fine bank's settling is the cause to remove
+  (`fine_settling` in `signoff/pending`).
 
 ## Loop bench
 
