@@ -343,8 +343,9 @@ marked).
        clock buffer adds about 0.15 unit more of t_B - t_B' (scratch: 19 to 33 ps at ff_cold), so the
        count may read one high there.
      - Serious
-     - None yet. The fine bank's settling (``fine_settling``) is the cause to remove; the centring
-       can then return to half a unit.
+     - The three-corner loop run with the centring read 11 for 9.7 at tt, 4 for 3.3 at ss_hot and 3
+       for 2.8 at ff_cold, so the centring was removed again. The fine bank's settling
+       (``fine_settling``) is the cause to remove; a half unit of centring can then follow.
      - ``loop`` bench at every corner (count read against the needed count, printed); the acquisition
        bench sweep at 800 and 533 MHz (``acquisition_centring`` in ``signoff/pending``).
    * - V2
