@@ -44,7 +44,7 @@ proc model::read_params {path} {
     return $values
 }
 
-# The freeze carries a centring delay, so the count read rounds; the model centres by half a forward unit.
+# Half a forward unit of centring, so the count read rounds.
 proc model::launch_delay {values} {
     return [expr {[dict get $values t_entry] + [dict get $values t_sum] - [dict get $values t_mux]
         - [dict get $values t_u_fwd] / 2}]

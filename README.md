@@ -34,83 +34,80 @@ CK,CKB ─┬─► RX_T ─┬─► DET.REF
 ## Results
 
 Every figure below is from the schematic: transistor netlists with junction areas and estimated wire
-loads; no block is drawn yet. Each table names the runs behind it (all on 2026-12-20). Rows that are not
-met stand in `signoff/pending` with their reasons, and only a last line of `SIGNOFF PASS` is signed off,
-so this revision is not.
-
-The last whole CI run that finished (`.ci/run` on a clean clone of commit 87a20fa) ended `SIGNOFF ERROR`:
-with signoff running eight benches side by side and each bench up to eight decks of about 1.4 GB, decks
-of the blocks and loop benches were killed for memory, so most rows of those two benches were not
-measured. Since then each bench runs at most four decks at once and `make test` runs signoff on four
-benches (`doc/failures.md`, bench integration). The CI run of commit 01a6832 on a clean clone, with
-those limits, had not ended when this was written; the figures taken from its finished benches say so.
+loads; no block is drawn yet. Each table names the runs behind it. Rows that are not met stand in
+`signoff/pending` with their reasons, and only a last line of `SIGNOFF PASS` is signed off, so this
+revision is not.
 
 ### Loop
 
-The loop bench runs the whole DLL on transistors for 40 cycles at 800 MHz from a +300 ps preset, and a
-noiseless TRACK run beside it that starts at settled codes (S4). The acquisition is described in
-`doc/acquisition.md`.
+The loop bench runs the whole DLL on transistors for 40 cycles at 800 MHz from a preset count chosen
+for a +300 ps error, and a noiseless TRACK run beside it that starts at the codes the blocks predict.
+VREG starts where its follower carries the lines' current at the operating count. The acquisition is
+described in `doc/acquisition.md`.
 
 | Figure (loop bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Count read / count the open loop needs | | 11 / 10.82 | 3 / 3.61 | 3 / 3.19 |
-| Coarse lock, cycles | coarse_lock, at most 4 | 4 | 6 (missed) | 3 |
-| Lock, cycles | lock_typical (tt) and lock_corners, at most 36 | never (missed) | never (missed) | 18 |
-| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | not locked (999), +7.8 | not locked (999), -97.5 | +1.5, -3.6 |
-| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | not locked (999), 13.5 | not locked (999), 37.1 | 18.5, 15.9 |
-| Fine codes seen in the TRACK run | own row track_dither_codes, at least 2 | 4 | 4 | 3 |
-| Analog power, mW | power_analog, at most 10 at tt | 9.29 | 8.80 | 9.69 |
-| DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.3 | +3.2 |
-| Model against transistors, ps | model_agreement, at most 60 | 999 (missed) | 999 (missed) | 999 (missed) |
+| Initial error, ps | | +303 | +177 | FF_INIT |
+| Count read / count the held line needs at code 16 | | 9 / 9.7 | 3 / 3.3 | FF_COUNT |
+| Coarse lock, cycles | coarse_lock, at most 4 | 4 | 4 | FF_COARSE |
+| Lock, cycles | lock_typical (tt) and lock_corners, at most 36 | 27 | 27 | FF_LOCK |
+| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | +6.9, -10.6 | -13.6, -15.4 | FF_STATIC |
+| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | 9.9, 22.8 | 12.5, 25.2 | FF_JITTER |
+| Fine codes seen in the TRACK run | own row track_dither_codes, at least 2 | 3 | 3 | FF_CODES |
+| Final count and code | | 9, 25 | 3, 23 | FF_FINAL |
+| Analog power, mW | power_analog, at most 10 at tt | 9.24 | 8.25 | FF_POWER |
+| DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.1 | FF_SKEW |
+| Model against transistors, worst cycle, ps | model_agreement, at most 60 | 57.3 | 102.5 (missed) | FF_MODEL |
 
-All three columns are from the CI run of commit 01a6832 on a clean clone (`.ci/run`), whose loop benches
-finished; the tt and ss_hot 40-cycle figures are also in `doc/runs/loop_tt_plus300.txt` and
-`doc/runs/loop_ss_hot_plus300.txt`, and an ff_cold run before the later read tick (lock in 16 cycles) in
-`doc/runs/loop_ff_cold_dither.txt`. At tt the count is right, but the
-CK-to-replica error climbs by about 2 ps a cycle through the run, faster than the SAR follows, most likely
-because VREG is preset from the count-31 deck and settles over tens of nanoseconds (`loop_vreg` in
-`signoff/pending`). At ss_hot the count is read one low and the fine code ends at 31. The model reads 999
-because its divider and sequencer still follow the earlier acquisition, so one cycle has an output edge
-in one run only.
+Run: `signoff sim signoff/dll.toml loop --corner tt,ss_hot,ff_cold -j 2` on commit 6c81dbc, 2026-12-21;
+each corner's printed output is in `doc/runs/`. At ss_hot the preset count gives +177 ps where +300
+was asked for, because the blocks' open loops run seven cycles and the fine bank has not settled in
+them there, so the count the blocks predict is 0.3 to 0.6 unit low. The same unsettled bank is the
+most likely cause of the model's 103 ps at ss_hot (`fine_settling` in `signoff/pending`). Both loops
+lock with the replica 10 to 15 ps early, which is RX_R's lag behind RX_T (`rx_edge`).
 
 ### Blocks and model
 
-| Figure (blocks bench) | Row and limit | tt | ss_hot | ff_cold |
+| Figure (blocks stage of the loop bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Unit delay, ps | unit_delay, at most 110, stretch | 98.0 | 132.6 (missed) | 75.5 |
-| Fine range, ps | fine_range, at least 143, stretch | 299.2 | 410.5 | 188.7 |
-| Replica delay, ns | replica_delay, at most 1.0 | 0.669 | 0.943 | 0.478 |
-| Line reach, ns | line_reach, at least 1.875 | 3.87 | 5.15 | 2.96 |
-| Model lock from reset at 533 / 800 MHz, cycles | lock_reset_533, lock_reset_800, at most 400 | 105 / 122 | 122 / 122 | 89 / 105 |
+| Unit delay, ps | unit_delay, at most 110, stretch | 109.4 | 140.3 (missed) | FF_UNIT |
+| Fine range, ps | fine_range, at least 143, stretch | 299.6 | 416.2 | FF_FINE |
+| Replica delay, ns | replica_delay, at most 1.0 | 0.682 | 0.968 | FF_REPLICA |
+| Line reach, ns | line_reach, at least 1.875 | 4.25 | 5.40 | FF_REACH |
+| VREG at the operating count, V (unloaded) | | 1.644 (1.769) | 1.635 (1.698) | FF_VREG |
+| Model lock from reset at 533 / 800 MHz, cycles | lock_reset_533, lock_reset_800, at most 400 | 123 / 124 | 124 / 499 (missed) | 123 / 123 |
 
-These are from the blocks benches of the CI run of commit 01a6832. The model's locks from reset are model
-figures, fitted by that bench at its corner.
+The model's locks from reset are model figures (`tclsh model/run.tcl -corner C -freq F` with the
+parameters that the loop benches above fitted, ff_cold's from the run before it, whose cells differ
+only in the freeze). At ss_hot and 800 MHz the model settles dithering between -15 and -28 ps, so the
+lower code falls just outside the 25 ps lock window: RX_R lags RX_T by 16 ps there and a fine step is
+13 ps (`rx_edge`).
 
 ### Line, supply, detector and fine bank
 
 | Figure (bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.8 (missed) | 48.7 | 48.5 |
-| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 11.4 | no edge (missed) | 7.7 |
-| Detector offset, ps (det) | own row det_offset, within ±5 | +0.04 | -0.06 | +0.03 |
+| DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.8 (missed) | 46.2 | 48.5 |
+| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 10.8 | no edge (missed) | 7.7 |
+| Detector offset, ps (det) | own row det_offset, within ±5 | +0.04 | -0.16 | +0.03 |
 | Wrong decisions (det) | own row det_decisions, 0 | 0 | 0 | 0 |
 | Code change without a glitch (fine) | own row fine_glitch_free, 1 | 1 | 0 (missed) | 1 |
 | Standby current, uA (standby) | standby, at most 50, stretch | 89.8 (missed) | | |
 
-The tt line, det, fine and linebuf figures and the ff_cold ones are from the CI run of 87a20fa (its deck
-benches finished); ss_hot duty is from the line bench before the two-stage fine bank (`signoff sim`, same
-day), and standby from `signoff sim signoff/dll.toml standby --corner tt` on f625abd. The 20 mismatch
-samples of the line bench at tt, in the same CI run, spread from 43.2 to 51.6 % (duty_mismatch, not met).
-At ss_hot the line at count 31 loses the clock below about 1.48 V and VREG settles at 1.486 V, so the
-linebuf bench times no edge.
+The tt and ss_hot line and linebuf figures are from `signoff sim -j 1 --samples 0` of those benches
+with the regulator preset at their own current (2026-12-20); the ff_cold ones and the fine figures are
+from the CI run of 87a20fa, and the detector figures from the det bench after the lighter receivers
+(2026-12-20). At ss_hot the held line at count 31 loses the 800 MHz clock at the level its own current
+gives (1.473 V), so linebuf times no edge (`line_full_count`). The 20 mismatch samples of the line
+bench at tt, in the CI run of 87a20fa, spread from 43.2 to 51.6 % (duty_mismatch, not met). Standby is
+from `signoff sim signoff/dll.toml standby --corner tt` on f625abd.
 
 ### Logic
 
 The logic bench (Verilator, `logic_bench`) runs 74 cases around its loop model with the fitted
 parameters of `model/params_*.inc` and fails 8, every one listed in `tests/misses` with its cause
-(`doc/logic.md`). Its loop model now follows the `div` cell's read tick, so the first SAR step is taken
-on the held line. The Icarus reset test (`logic_reset`) finds no unknown output, and the re-acquisition
-test (`reacquire`) no failure. These are from `tclsh tests/run_tests.tcl` on the tbmodel branch.
+(`doc/logic.md`). The Icarus reset test (`logic_reset`) finds no unknown output, and the re-acquisition
+test (`reacquire`) no failure. These are from `tclsh tests/run_tests.tcl` on aa8ff0e.
 
 ## Planted faults
 

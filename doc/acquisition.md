@@ -32,7 +32,7 @@ We build D_f as a copy of t_L and put copies of t_e and t_SUM into the launch si
 t_MS into the freeze side, so the equation holds gate for gate. The buffer difference t_B - t_B'
 (ICLK carries the line entries and the divider, FBB only the launch) is left in and is 32 ps at tt
 (acquisition bench, schematic). The count is read as the number of units the edge passed, so a run of exactly
-N units reads N or N - 1; half a unit of centring, the only tuned delay, turns that into rounding.
+N units reads N or N - 1. There is no centring delay in this revision (see Results).
 
 ## Circuits
 
@@ -157,36 +157,27 @@ repeated at any corner, and the centring spread after the merge is not known.
 
 ## Results
 
-Acquisition timing at 800 MHz from the first acquisition of the closed loop (40 cycles from +300 ps),
-after the pass-gate copy and the later read tick. Times are from the start of the run. The count
-needed is the open loop's, from the blocks stage of the same run. All figures are from the schematic,
-and each run's printed output is kept in `doc/runs/`.
+Acquisition timing at 800 MHz from the first acquisition of the closed loop (40 cycles from a preset
+count chosen for +300 ps), with VREG at the operating level. Times are from the start of the run. The
+count needed is the one the held line shows at fine code 16 just after the acquisition; the blocks'
+open loops predict it 0.2 to 0.5 unit lower at tt and ss_hot, because the fine bank has not settled in
+their seven cycles. All figures are from the schematic, from `signoff sim signoff/dll.toml loop
+--corner tt,ss_hot,ff_cold -j 2` on commit 6c81dbc (2026-12-21), whose printed output is in `doc/runs/`.
 
-| Corner | FB edge at FBB (ns) | A0 launch (ns) | Freeze (ns) | Count read | Count needed | Coarse error (ps) | Final code | Run |
+| Corner | FB edge at FBB (ns) | A0 launch (ns) | Freeze (ns) | Count read | Count needed | Coarse lock (cycles) | Lock (cycles) | Final code |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.704 | 12.363 | 13.435 | 11 | 10.82 | +2 (cycles 4 to 6) | 17 | `make loop CORNER=tt`, 2026-12-20 (`loop_tt_plus300.txt`) |
-| ss_hot | 12.296 | 13.158 | 13.680 | 3 | 3.61 | -150 | 31 | `make loop CORNER=ss`, 2026-12-20 (`loop_ss_hot_plus300.txt`) |
-| ff_cold | not run | | | | | | | |
+| tt | 11.760 | 12.414 | 13.470 | 9 | 9.7 | 4 | 27 | 25 |
+| ss_hot | 12.392 | 13.262 | 13.738 | 3 | 3.3 | 4 | 27 | 23 |
+| ff_cold | FF_ACQ |
 | ss_hot, 533 MHz | not run | | | | | | | |
 
-| Corner | Coarse lock (cycles) | Lock (cycles) | Static error (ps) | Jitter p-p (ps) | Power (mW) | Model deviation (ps) |
-|---|---|---|---|---|---|---|
-| tt | 4 | never (999) | not measured | not measured | 9.29 | 999 (edge count differs) |
-| ss_hot | 6 | never (999) | not measured | not measured | 8.80 | 999 (edge count differs) |
+The count read truncates: a run of N units and a fraction reads N, and the fine bank takes the
+fraction. At tt and ss_hot the run is also 40 to 50 ps short, because the fine bank's nodes do not
+finish their swing within a half period there, so the first MUX-path edges after the switch leave the
+bank late. A fixed centring delay of about 0.7 unit in the freeze was tried and read one high at tt
+(11 for 9.7, final code 1) and coarse lock took 6 cycles, so it was removed (`doc/attempts/`). The
+centring waits on the fine bank's settling (`fine_settling` and `acquisition_centring` in
+`signoff/pending`).
 
-Neither run locks. At tt the acquisition lands within 2 ps, and the SAR's later steps (-4, -2 and
--1 codes at cycles 16, 24 and 32) all go the right way, but the error climbs by about 2 ps a cycle
-between ticks for the whole run, so the SAR never catches it and the run ends at +47 ps. The preset
-cycles before the acquisition show no such drift at count 1, which points at a slow settling that
-follows the change to count 11 (the regulator or the line's supply) rather than at the acquisition.
-At ss_hot the count read is 3 where 3.61 is needed, so the capture read one count low. Every SAR step
-goes the right way (+8, +4, +2, +1 codes), which shows the later read tick working, but the bank runs
-out at code 31 with -67 ps left. The error per cycle quoted here was read from each run's `loop.dat`
-with `measure::ck_replica_errors`.
-
-The loop runs at ff_cold, at ss_hot and 533 MHz and from lock (`PRESET=0`) were not run, because the
-machine's memory was exhausted by other runs for most of the session and five earlier attempts at the
-tt and ss_hot loops and at the acquisition bench were killed (ngspice exit -9). Both runs report a model
-deviation of 999 because one cycle near 9 ns has an output edge in one run only. The model (`model/`)
-still starts LCLK on the seventh CLK rise, and whether that difference causes the mismatch has not
-been checked.
+The loop runs at ss_hot and 533 MHz and from lock (`PRESET=0`) were not run in this revision, and the
+six-phase acquisition bench has not been repeated on the merged cells.

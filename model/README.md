@@ -45,9 +45,11 @@ The launch flop samples WIN on FBB delayed by t_launch = t_entry + t_sum - t_mux
 forward run lasts from the launch to the freeze at R_c. The window and the freeze are both taken
 window_delay after their ICLK rise, so only the difference t_launch matters. This is the timing equation
 of the launch and freeze twins, whose entry, SUM and MUX copies cancel the hold path's extra gates. The
-half unit is the centring, so the count read rounds. The cells centre with two inverters in the freeze
-(about 0.7 unit), which also cover the fine bank's late first edges on the MUX path at tt and ss_hot,
-an effect the model does not carry. The model times FBB
+half unit is the centring, so the count read rounds. The cells have no centring delay in this
+revision and truncate, and at tt and ss_hot the fine bank's late first edges on the MUX path shorten
+their run by another 40 to 50 ps, an effect the model does not carry. Without the half unit the model
+from reset at ss_hot locked at neither 533 nor 800 MHz with the parameters of the same run, so it is
+kept until the cells centre. The model times FBB
 with t_buf, the ICLK buffer, rather than the lighter FB buffer. In the loop runs of commit 01a6832 the
 model's FBB still lands within 12 ps of the transistors', and both read the same count at all three
 corners.
