@@ -47,17 +47,17 @@ described in `doc/acquisition.md`.
 
 | Figure (loop bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Initial error, ps | | +303 | +177 | FF_INIT |
-| Count read / count the held line needs at code 16 | | 9 / 9.7 | 3 / 3.3 | FF_COUNT |
-| Coarse lock, cycles | coarse_lock, at most 4 | 4 | 4 | FF_COARSE |
-| Lock, cycles | lock_typical (tt) and lock_corners, at most 36 | 27 | 27 | FF_LOCK |
-| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | +6.9, -10.6 | -13.6, -15.4 | FF_STATIC |
-| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | 9.9, 22.8 | 12.5, 25.2 | FF_JITTER |
-| Fine codes seen in the TRACK run | own row track_dither_codes, at least 2 | 3 | 3 | FF_CODES |
-| Final count and code | | 9, 25 | 3, 23 | FF_FINAL |
-| Analog power, mW | power_analog, at most 10 at tt | 9.24 | 8.25 | FF_POWER |
-| DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.1 | FF_SKEW |
-| Model against transistors, worst cycle, ps | model_agreement, at most 60 | 57.3 | 102.5 (missed) | FF_MODEL |
+| Initial error, ps | | +303 | +177 | +331 |
+| Count read / count the held line needs at code 16 | | 9 / 9.7 | 3 / 3.3 | 3 / 2.7 |
+| Coarse lock, cycles | coarse_lock, at most 4 | 4 | 4 | 3 |
+| Lock, cycles | lock_typical (tt) and lock_corners, at most 36 | 27 | 27 | 18 |
+| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | +6.9, -10.6 | -13.6, -15.4 | -9.8, -0.8 |
+| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | 9.9, 22.8 | 12.5, 25.2 | 14.2, 20.4 |
+| Fine codes seen in the TRACK run | own row track_dither_codes, at least 2 | 3 | 3 | 4 |
+| Final count and code | | 9, 25 | 3, 23 | 3, 11 |
+| Analog power, mW | power_analog, at most 10 at tt | 9.24 | 8.25 | 8.87 |
+| DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.1 | +3.1 |
+| Model against transistors, worst cycle, ps | model_agreement, at most 60 | 57.3 | 102.5 (missed) | 16.3 |
 
 Run: `signoff sim signoff/dll.toml loop --corner tt,ss_hot,ff_cold -j 2` on commit 6c81dbc, 2026-12-21;
 each corner's printed output is in `doc/runs/`. At ss_hot the preset count gives +177 ps where +300
@@ -70,11 +70,11 @@ lock with the replica 10 to 15 ps early, which is RX_R's lag behind RX_T (`rx_ed
 
 | Figure (blocks stage of the loop bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Unit delay, ps | unit_delay, at most 110, stretch | 109.4 | 140.3 (missed) | FF_UNIT |
-| Fine range, ps | fine_range, at least 143, stretch | 299.6 | 416.2 | FF_FINE |
-| Replica delay, ns | replica_delay, at most 1.0 | 0.682 | 0.968 | FF_REPLICA |
-| Line reach, ns | line_reach, at least 1.875 | 4.25 | 5.40 | FF_REACH |
-| VREG at the operating count, V (unloaded) | | 1.644 (1.769) | 1.635 (1.698) | FF_VREG |
+| Unit delay, ps | unit_delay, at most 110, stretch | 109.4 | 140.3 (missed) | 79.5 |
+| Fine range, ps | fine_range, at least 143, stretch | 299.6 | 416.2 | 188.7 |
+| Replica delay, ns | replica_delay, at most 1.0 | 0.682 | 0.968 | 0.485 |
+| Line reach, ns | line_reach, at least 1.875 | 4.25 | 5.40 | 3.09 |
+| VREG at the operating count, V (unloaded) | | 1.644 (1.769) | 1.635 (1.698) | 1.749 (1.826) |
 | Model lock from reset at 533 / 800 MHz, cycles | lock_reset_533, lock_reset_800, at most 400 | 123 / 124 | 124 / 499 (missed) | 123 / 123 |
 
 The model's locks from reset are model figures (`tclsh model/run.tcl -corner C -freq F` with the

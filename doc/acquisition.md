@@ -168,7 +168,7 @@ their seven cycles. All figures are from the schematic, from `signoff sim signof
 |---|---|---|---|---|---|---|---|---|
 | tt | 11.760 | 12.414 | 13.470 | 9 | 9.7 | 4 | 27 | 25 |
 | ss_hot | 12.392 | 13.262 | 13.738 | 3 | 3.3 | 4 | 27 | 23 |
-| ff_cold | FF_ACQ |
+| ff_cold | 12.579 | 13.039 | 13.280 | 3 | 2.7 | 3 | 18 | 11 |
 | ss_hot, 533 MHz | not run | | | | | | | |
 
 The count read truncates: a run of N units and a fraction reads N, and the fine bank takes the
