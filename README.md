@@ -38,6 +38,11 @@ loads; no block is drawn yet. Each table names the runs behind it. Rows that are
 `signoff/pending` with their reasons, and only a last line of `SIGNOFF PASS` is signed off, so this
 revision is not.
 
+The whole `.ci/run` on a clean clone of commit 9a34bef took 84 minutes and ended `SIGNOFF FAIL`, for one
+item that was not on the pending list: the planted fine-bank fault, which can catch nothing while
+`lock_reset_800` fails at ss_hot. That item is now listed; every other failing item was listed. The
+pending list was changed after that run, and the run was not repeated in this revision.
+
 ### Loop
 
 The loop bench runs the whole DLL on transistors for 40 cycles at 800 MHz from a preset count chosen
@@ -77,9 +82,9 @@ lock with the replica 10 to 15 ps early, which is RX_R's lag behind RX_T (`rx_ed
 | VREG at the operating count, V (unloaded) | | 1.644 (1.769) | 1.635 (1.698) | 1.749 (1.826) |
 | Model lock from reset at 533 / 800 MHz, cycles | lock_reset_533, lock_reset_800, at most 400 | 123 / 124 | 124 / 499 (missed) | 123 / 123 |
 
-The model's locks from reset are model figures (`tclsh model/run.tcl -corner C -freq F` with the
-parameters that the loop benches above fitted, ff_cold's from the run before it, whose cells differ
-only in the freeze). At ss_hot and 800 MHz the model settles dithering between -15 and -28 ps, so the
+The model's locks from reset are model figures, from the blocks benches of the CI run of commit 9a34bef
+on a clean clone; the other figures of this table come from the blocks stage of the loop run above, and
+the CI run gave the same. At ss_hot and 800 MHz the model settles dithering between -15 and -28 ps, so the
 lower code falls just outside the 25 ps lock window: RX_R lags RX_T by 16 ps there and a fine step is
 13 ps (`rx_edge`).
 
@@ -87,20 +92,17 @@ lower code falls just outside the 25 ps lock window: RX_R lags RX_T by 16 ps the
 
 | Figure (bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.8 (missed) | 46.2 | 48.5 |
-| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 10.8 | no edge (missed) | 7.7 |
+| DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.7 (missed) | 46.5 | 48.4 |
+| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 10.9 | no edge (missed) | 7.8 |
 | Detector offset, ps (det) | own row det_offset, within ±5 | +0.04 | -0.16 | +0.03 |
 | Wrong decisions (det) | own row det_decisions, 0 | 0 | 0 | 0 |
 | Code change without a glitch (fine) | own row fine_glitch_free, 1 | 1 | 0 (missed) | 1 |
-| Standby current, uA (standby) | standby, at most 50, stretch | 89.8 (missed) | | |
+| Standby current, uA (standby) | standby, at most 50, stretch | 89.8 (missed) | 42.9 | 194.7 (missed) |
 
-The tt and ss_hot line and linebuf figures are from `signoff sim -j 1 --samples 0` of those benches
-with the regulator preset at their own current (2026-12-20); the ff_cold ones and the fine figures are
-from the CI run of 87a20fa, and the detector figures from the det bench after the lighter receivers
-(2026-12-20). At ss_hot the held line at count 31 loses the 800 MHz clock at the level its own current
-gives (1.473 V), so linebuf times no edge (`line_full_count`). The 20 mismatch samples of the line
-bench at tt, in the CI run of 87a20fa, spread from 43.2 to 51.6 % (duty_mismatch, not met). Standby is
-from `signoff sim signoff/dll.toml standby --corner tt` on f625abd.
+All figures in this table are from the CI run of commit 9a34bef on a clean clone (`.ci/run`,
+2026-12-21). At ss_hot the held line at count 31 loses the 800 MHz clock at the level its own current
+gives (1.473 V), so linebuf times no edge (`line_full_count`). The 3 sigma band of the line bench's 20
+mismatch samples at tt runs from 40.0 to 52.0 % (duty_mismatch, not met).
 
 ### Logic
 
@@ -129,8 +131,9 @@ The figures are from the schematic, run on patched and clean copies on 2026-12-2
 run at ff_cold, and the detector fault not at ss_hot, where the det bench passed its 20 minutes on a
 loaded machine.
 
-The logic fault can't be judged yet, because `logic_bench` fails without it too. It stands in
-`signoff/pending` until that row passes. `signoff run signoff/dll.toml --only faults` was not run whole,
+The logic fault can't be judged yet, because `logic_bench` fails without it too, and the fine-bank
+fault neither, because `lock_reset_800` fails at ss_hot without it (the CI run of 9a34bef). Both stand
+in `signoff/pending` until their rows pass. `signoff run signoff/dll.toml --only faults` was not run whole,
 because it first reruns every row of the specification at every corner on a clean copy.
 
 ## Set-up and use
