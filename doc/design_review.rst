@@ -189,7 +189,8 @@ The acquisition scheme that answers R12 to R14 and R18 is described in ``doc/acq
      - HOLD falls at the freeze edge itself, the capture and the switch to hold are clocked from it,
        and SUM stays reset (SUMHOLD) until the ICLK fall after the window, so the first output comes
        from the next ICLK rise on the new count.
-     - ``coarse_lock`` row at three corners (``loop`` bench).
+     - ``coarse_lock`` row at three corners (``loop`` bench: 4, 4 and 3 cycles at tt, ss_hot and
+       ff_cold in the CI run of 9a34bef, schematic).
    * - R15
      - Replica and full-line delays taken modulo tCK could hide a path longer than a period.
      - Serious

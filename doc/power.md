@@ -28,8 +28,9 @@ estimate from switched capacitance, without the 0.5 mW of logic.
 | VDDL (lines, VREG bleeder) | 1.1 | 1.385 | 1.384 |
 | Total (`power_mw`) | 7.9 | 10.427 | 9.529 |
 
-The loop read 10.20 mW at count 9 before the change, so we expect about 9.3 mW there after it. The loop
-has not been rerun.
+The loop read 10.20 mW at count 9 before the change and 9.24 mW at count 9 after it (loop bench at tt,
+schematic, `signoff sim signoff/dll.toml loop --corner tt,ss_hot,ff_cold -j 2` on commit 6c81dbc, and the
+same in the CI run of 9a34bef). The power bench reads 0.3 mW more, as it holds count 10 and code 27.
 
 ## Changes
 
