@@ -98,6 +98,14 @@ schematic unless marked as model figures.
   worst differences are -14.0, +171.2 and -47.7 ps at tt, ss_hot and ff_cold. The comparison is expected
   to pass only once the redesigned acquisition lands.
 
+- **Lock from reset missed at ss_hot and 800 MHz** (open, model figure). With the parameters that the
+  loop benches of 6c81dbc fitted (lighter receivers, VREG at the operating level), the model from reset
+  settles dithering between -15 and -28 ps and never stays inside the 25 ps window, so
+  `lock_reset_800` reads 499 cycles at ss_hot (122 in the previous revision; the CI run of 9a34bef gave
+  the same). RX_R lags RX_T by 16 ps there and a fine step is 13 ps, so whether the lower code falls
+  outside the window depends on where the code grid lands. Dropping the model's half unit of centring
+  made 533 MHz miss too. The fix is the RX_R edge match (`rx_edge` in `signoff/pending`).
+
 ## Blocks bench
 
 - **Independent circuits in one deck.** The first blocks deck held five lines, the open loop and the fine
