@@ -93,9 +93,14 @@ proc first_pass {curve} {
     set count [measure::needed_count $delay0 $delay4 $bwd $tck]
     set current0 [spice::value $path line_current]
     set per_count [expr {([spice::value $path4 line_current] - $current0) / 4.0}]
-    set current [expr {$current0 + $count * $per_count}]
-    return [dict create curve $curve idle $idle count $count current0 $current0 per_count $per_count \
-        level [operating_level $curve $current $idle]]
+    set rail [dict create curve $curve idle $idle count $count current0 $current0 per_count $per_count]
+    return [dict merge $rail [dict create level [rail_level $rail $count]]]
+}
+
+# The level where the follower carries the lines' current at a count.
+proc rail_level {rail count} {
+    set current [expr {[dict get $rail current0] + $count * [dict get $rail per_count]}]
+    return [operating_level [dict get $rail curve] $current [dict get $rail idle]]
 }
 
 # The count that the decks at the first pass's level give, which the loop is expected to hold, and the
@@ -103,9 +108,7 @@ proc first_pass {curve} {
 proc loop_level {rail blocks} {
     global tck
     dict with blocks {}
-    set count [measure::needed_count $path_delay $path4_delay $bwd $tck]
-    set current [expr {[dict get $rail current0] + $count * [dict get $rail per_count]}]
-    return [operating_level [dict get $rail curve] $current [dict get $rail idle]]
+    return [rail_level $rail [measure::needed_count $path_delay $path4_delay $bwd $tck]]
 }
 
 proc blocks_table {name columns} {
@@ -194,7 +197,7 @@ proc finish_blocks {} {
 
     return [dict create unit $unit fwd $fwd bwd $bwd line_full $line_full count0 $count0 \
         fine_range $fine_range replica $replica path_error $path_error path4_error $path4_error \
-        path_delay $path_delay path4_delay $path4_delay vreg_end [spice::value $hold vreg_v] \
+        path_delay $path_delay path4_delay $path4_delay \
         seconds [expr {max($hold_s, $forward_s, $path_s, $path4_s, $fine_s)}]]
 }
 

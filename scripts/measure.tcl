@@ -480,11 +480,6 @@ proc measure::jitter_pp {errors delays tolerance} {
 
 # OPEN-LOOP ESTIMATE
 
-# The count at which the open loop's CK-to-replica delay is a whole number of periods, from the delay at
-# count 0 and at count 4 (fine code 16) and the backward unit. Above count 1 each unit adds one backward
-# unit to the count-4 delay, which holds the first unit's turn-round. Between counts 0 and 1 the delay
-# is interpolated. The smallest such count is returned, as the window takes the run of 0 to tCK/t_u
-# units. It may exceed 31, where the line is too short.
 # Linear between the two neighbouring points of a rising abscissa; outside its span is an error.
 proc measure::interpolate {xs ys x what} {
     set xs [Numbers $xs $what]
@@ -511,6 +506,11 @@ proc measure::interpolate {xs ys x what} {
     }
 }
 
+# The count at which the open loop's CK-to-replica delay is a whole number of periods, from the delay at
+# count 0 and at count 4 (fine code 16) and the backward unit. Above count 1 each unit adds one backward
+# unit to the count-4 delay, which holds the first unit's turn-round. Between counts 0 and 1 the delay
+# is interpolated. The smallest such count is returned, as the window takes the run of 0 to tCK/t_u
+# units. It may exceed 31, where the line is too short.
 proc measure::needed_count {delay0 delay4 unit period} {
     foreach name {delay0 delay4 unit period} {
         set $name [Number [set $name] needed_count]
