@@ -39,6 +39,13 @@ module dll_ctrl #(
   localparam logic [1:0] CAL_STEP  = 2'd0;
   localparam logic [1:0] CAL_SAR   = 2'd1;
   localparam logic [1:0] CAL_CHECK = 2'd2;
+  localparam logic [1:0] CAL_PROBE = 2'd3;
+
+  // Where CALIBRATE leaves the loop
+  localparam logic [1:0] HOME_BASE   = 2'd0;   // count and code of the first SAR
+  localparam logic [1:0] HOME_ZERO   = 2'd1;   // count 0 and home_code, after a search on the next k
+  localparam logic [1:0] HOME_ABOVE  = 2'd2;   // one count above the first SAR
+  localparam logic [1:0] HOME_BELOW  = 2'd3;   // one count below the first SAR
 
   // REGISTER MAP
   localparam logic [2:0] REG_CONTROL = 3'd0;
@@ -52,6 +59,7 @@ module dll_ctrl #(
   localparam logic [4:0] CODE_MAX  = 5'd31;
   localparam logic [4:0] COUNT_MAX = 5'd31;
   localparam int         LOCK_RUN  = 4;
+  localparam logic [4:0] PROBE_STEP = 5'd4;
 
   localparam logic [2:0] START_STATE = (START_MODE == 1) ? ACQUIRE
                                      : (START_MODE == 2) ? TRACK : POWERUP;
@@ -65,6 +73,12 @@ module dll_ctrl #(
   logic [1:0] cal_phase;
   logic       step_down;       // calibration moved the count down
   logic [4:0] first_code;      // result of the first SAR
+  logic [1:0] home_kind;
+  logic [4:0] home_code;
+  logic       corrected;       // a SAR on a rail has moved the count once
+  logic       probe_wait;      // probe count loaded, decision at the next tick
+  logic       probe_early;     // a probe has seen EARLY
+  logic       probe_refine;    // last probe, inside the bracket
   logic [4:0] count;
   logic [4:0] unit_lsb;
   logic       cal_valid;
@@ -158,6 +172,41 @@ module dll_ctrl #(
   assign code_on_rail   = fine_code == 5'd1 || fine_code == CODE_MAX;
   assign unit_ok        = unit_diff >= 7'sd4 && unit_diff <= 7'sd28;
 
+  // From count 0 with FB late the only room below is on the next k, about
+  // tCK/t_u counts up. It is searched when the step up to count 1 has failed.
+  logic search_next_k;
+
+  assign search_next_k = !step_down && count == 5'd1 && first_code < CODE_MID && home_kind != HOME_ZERO;
+
+  // RETURN FROM CALIBRATE
+  logic [4:0]        base_count;
+  logic signed [6:0] code_above, code_below;
+  logic [4:0]        home_count_next, home_code_next;
+
+  assign base_count = step_down ? count + 5'd1 : count - 5'd1;
+  assign code_above = 7'(first_code) - unit_diff;
+  assign code_below = 7'(first_code) + unit_diff;
+
+  always_comb begin
+    home_count_next = base_count;
+    home_code_next  = first_code;
+    case (home_kind)
+      HOME_ZERO: begin
+        home_count_next = 5'd0;
+        home_code_next  = home_code;
+      end
+      HOME_ABOVE: if (code_above >= 7'sd0) begin
+        home_count_next = base_count + 5'd1;
+        home_code_next  = code_above[4:0];
+      end
+      HOME_BELOW: if (code_below <= 7'sd31) begin
+        home_count_next = base_count - 5'd1;
+        home_code_next  = code_below[4:0];
+      end
+      default: ;
+    endcase
+  end
+
   // TRACK DECISION
   logic [5:0] equal_next;
   logic [2:0] alt_next;
@@ -233,6 +282,12 @@ module dll_ctrl #(
       cal_phase     <= CAL_STEP;
       step_down     <= 1'b0;
       first_code    <= CODE_MID;
+      home_kind     <= HOME_BASE;
+      home_code     <= CODE_MID;
+      corrected     <= 1'b0;
+      probe_wait    <= 1'b0;
+      probe_early   <= 1'b0;
+      probe_refine  <= 1'b0;
       hunting       <= 1'b0;
       settling      <= 1'b0;
       failed_before <= 1'b0;
@@ -290,6 +345,12 @@ module dll_ctrl #(
             end
           end
 
+          // Before a calibration the first SAR step waits one tick after the
+          // read, so that it rests on the held line at the new count, because a
+          // wrong first step would spoil unit_lsb. A calibrated part steps on
+          // the read tick. A wrong step there only costs TRACK a few ticks, and
+          // the 40-cycle loop run has no tick to spare.
+          //
           // The request goes out one tick after code 16 is applied, so the
           // fine bank has latched it before the forward run is measured. No
           // request goes out while STBY is remembered, because the receivers
@@ -302,9 +363,12 @@ module dll_ctrl #(
             end else if (capture_ok) begin
               state_q   <= SAR;
               count     <= captured[4:0];
-              fine_code <= early ? CODE_MID + 5'd8 : CODE_MID - 5'd8;
-              sar_step  <= 4'd4;
+              fine_code <= (cal_valid && early) ? CODE_MID + 5'd8
+                         : cal_valid            ? CODE_MID - 5'd8 : CODE_MID;
+              sar_step  <= cal_valid ? 4'd4 : 4'd8;
               retried   <= 1'b0;
+              home_kind <= HOME_BASE;
+              corrected <= 1'b0;
             end else if (!retried) begin
               retried <= 1'b1;
             end else begin
@@ -333,18 +397,60 @@ module dll_ctrl #(
 
           CALIBRATE: begin
             case (cal_phase)
+              // A first SAR on a rail moves the count once toward the room and
+              // runs again, and CALIBRATE later returns to the window's count
+              // if its code fits.
               CAL_STEP: begin
                 first_code <= fine_code;
                 step_down  <= step_down_next;
                 if (code_on_rail) begin
-                  state_q   <= CAL_FAIL;
-                  cal_valid <= 1'b0;
+                  if (!corrected && (fine_code == 5'd1 ? count != 5'd0 : count != COUNT_MAX)) begin
+                    corrected <= 1'b1;
+                    if (home_kind == HOME_BASE)
+                      home_kind <= (fine_code == 5'd1) ? HOME_ABOVE : HOME_BELOW;
+                    count     <= (fine_code == 5'd1) ? count - 5'd1 : count + 5'd1;
+                    count_ld  <= 1'b1;
+                    fine_code <= CODE_MID;
+                    sar_step  <= 4'd8;
+                    state_q   <= SAR;
+                  end else begin
+                    state_q   <= CAL_FAIL;
+                    cal_valid <= 1'b0;
+                  end
                 end else begin
                   count     <= step_down_next ? count - 5'd1 : count + 5'd1;
                   count_ld  <= 1'b1;
                   fine_code <= CODE_MID;
                   sar_step  <= 4'd8;
                   cal_phase <= CAL_SAR;
+                end
+              end
+
+              // The probes step the count by PROBE_STEP at code 16 until FB turns
+              // late after it has been early, which brackets the next k's lock
+              // point. One probe inside the bracket then picks a count whose lock
+              // code lies within one unit of 16. A count is held for two ticks,
+              // because count_ld must never be high on two ticks running.
+              CAL_PROBE: begin
+                probe_wait <= !probe_wait;
+                if (!probe_wait) begin
+                  if (probe_refine) begin
+                    count    <= early ? count + 5'd1 : count - 5'd1;
+                    count_ld <= 1'b1;
+                    sar_step <= 4'd8;
+                    state_q  <= SAR;
+                  end else if (!early && probe_early) begin
+                    count        <= count - 5'd2;
+                    count_ld     <= 1'b1;
+                    probe_refine <= 1'b1;
+                  end else if (count > COUNT_MAX - PROBE_STEP) begin
+                    state_q   <= CAL_FAIL;
+                    cal_valid <= 1'b0;
+                  end else begin
+                    probe_early <= probe_early || early;
+                    count       <= count + PROBE_STEP;
+                    count_ld    <= 1'b1;
+                  end
                 end
               end
 
@@ -356,16 +462,26 @@ module dll_ctrl #(
               end
 
               default: begin
-                if (code_on_rail || !unit_ok) begin
+                if ((code_on_rail || !unit_ok) && search_next_k) begin
+                  home_kind    <= HOME_ZERO;
+                  home_code    <= first_code;
+                  count        <= PROBE_STEP;
+                  count_ld     <= 1'b1;
+                  fine_code    <= CODE_MID;
+                  probe_wait   <= 1'b1;
+                  probe_early  <= 1'b0;
+                  probe_refine <= 1'b0;
+                  cal_phase    <= CAL_PROBE;
+                end else if (code_on_rail || !unit_ok) begin
                   state_q   <= CAL_FAIL;
                   cal_valid <= 1'b0;
                 end else begin
                   unit_lsb    <= unit_diff[4:0];
                   cal_valid   <= 1'b1;
                   codes_valid <= 1'b1;
-                  count       <= step_down ? count + 5'd1 : count - 5'd1;
+                  count       <= home_count_next;
                   count_ld    <= 1'b1;
-                  fine_code   <= first_code;
+                  fine_code   <= home_code_next;
                   state_q     <= TRACK;
                   equal_run   <= '0;
                   alt_run     <= '0;

@@ -54,8 +54,7 @@ class Bench {
   int first_lock = -1;
   int lock_drops = 0;
   int last_window = -1;
-  bool first_stale = false;
-  int stale_reads = 0;   // capture reads that took EARLY before the first held edge
+  int stale_decisions = 0;   // ticks after a read that come before the first held edge is decided
   std::vector<int> states;
   std::vector<int> codes;
   std::vector<std::string> faults;
@@ -239,10 +238,8 @@ class Bench {
 
     loop.offset += loop.drift;
     top_.early = loop.early(loop.line_count, code);
-    first_stale = false;
     if (top_.acqreq && !last_acqreq_ && top_.count_t != 0) {
-      first_stale = loop.first_decision_stale(loop.line_count, code);
-      if (first_stale) stale_reads++;
+      stale_decisions += loop.first_edge_after(loop.next_tick(), loop.line_count, code);
       top_.early = loop.early_at_read(loop.line_count, code);
     }
 
@@ -317,32 +314,41 @@ static Outcome startup(Vlogic_bench_top& top, const Corner& corner, double tck) 
                                      8 * lock_tick, bench.error()));
 }
 
-// From reset at k = 2 the first held edge leaves two cycles before the tick that reads the capture and
-// must be decided by then. The first SAR must end within one code of the lock point, and LOCK must
-// come within 400 CK cycles.
+// From reset at k = 2, before a calibration. The code must stay at 16 on the tick that reads the
+// capture, and the first SAR step must follow the held line's decision at the window's count. The
+// first SAR must end within one code of the lock point, and LOCK must come within 400 CK cycles.
 static Outcome first_sar_step(Vlogic_bench_top& top, const Corner& corner, double tck) {
   Verdict verdict;
   Bench bench(top, corner.params, tck);
   bench.start();
   int window = bench.loop.window(16);
   double target = 16 - (bench.loop.error(window, 16) + corner.params.ap) / corner.params.lsb;
+  int first_step = bench.loop.early(window, 16) ? 24 : 8;
   bool locked = bench.lock_up(200);
   bench.run(20);
-  int sar_code = -1;
+  int read_code = -1, step_code = -1, sar_code = -1;
+  for (size_t i = 0; i + 1 < bench.states.size(); i++)
+    if (bench.states[i] == SAR) {
+      read_code = bench.codes[i];
+      step_code = bench.codes[i + 1];
+      break;
+    }
   for (size_t i = 0; i < bench.states.size(); i++)
     if (bench.states[i] == CALIBRATE || bench.states[i] == TRACK) {
       sar_code = bench.codes[i];
       break;
     }
 
-  verdict.expect(bench.stale_reads == 0, format("%d capture reads before the held edge", bench.stale_reads));
+  verdict.expect(bench.stale_decisions == 0, format("%d first decisions before the held edge", bench.stale_decisions));
+  verdict.expect(read_code == 16, format("code %d on the read tick", read_code));
+  verdict.expect(step_code == first_step, format("first SAR step to code %d, held line asks %d", step_code, first_step));
   verdict.expect(std::fabs(sar_code - target) <= 1.0, format("first SAR ends on code %d against %.1f", sar_code, target));
   verdict.expect(locked && !bench.cal_fail(), "no LOCK");
   verdict.expect(bench.first_lock >= 0 && 8 * bench.first_lock <= 400,
                  format("LOCK after %d CK cycles", 8 * bench.first_lock));
   verdict.expect(bench.count() == window, format("count %d, window %d", bench.count(), window));
-  return verdict.close(bench, format("count %d (k %d), first SAR code %d against %.1f, LOCK at tick %d", bench.count(),
-                                     bench.k(), sar_code, target, bench.first_lock));
+  return verdict.close(bench, format("count %d (k %d), first step to %d, first SAR code %d against %.1f, LOCK at tick %d",
+                                     bench.count(), bench.k(), step_code, sar_code, target, bench.first_lock));
 }
 
 // The window's count is checked at every offset. A run past the line must end in CAL_FAIL.

@@ -155,13 +155,16 @@ struct Loop {
   // ACQUISITION AND READ TICK
   // Times are taken from the ICLK rise R_c that closes the window. The MUX passes the rises R_c - 2
   // to R_c, the held line sends its first edge from R_c + 1, and the tick that reads the capture
-  // follows R_c + 3 by the ICLK to LCLK delay.
+  // follows R_c + 3 by the ICLK to LCLK delay. A calibrated part takes its first SAR decision on the
+  // read tick, and an uncalibrated one a tick later.
   double lclk_delay() const { return 4 * p.buf; }
 
   double read_tick() const { return 3 * tck + lclk_delay(); }
 
-  // Latest REF rise before the read tick, where the detector last sampled FB.
-  double last_ref() const { return std::ceil((read_tick() + p.buf) / tck - 1) * tck - p.buf; }
+  double next_tick() const { return read_tick() + 8 * tck; }
+
+  // Latest REF rise before the given time, where the detector last sampled FB.
+  double last_ref(double time) const { return std::ceil((time + p.buf) / tck - 1) * tck - p.buf; }
 
   // MUX rise whose FB edge launches, in cycles before R_c (1 for R_w, 2 for R_w - 1). Only those two
   // rises can land in the window, so a loop longer than 2 tCK + t_u_fwd/2 launches nothing (0).
@@ -172,8 +175,8 @@ struct Loop {
 
   // The first held edge is decided at the REF rise k cycles after it leaves. From k = 3 at 800 MHz
   // that rise comes after the read tick, which then sees the MUX edges' last decision.
-  bool first_decision_stale(int count, int code) const {
-    return (1 + k(count, code)) * tck - p.buf > last_ref();
+  bool first_edge_after(double tick, int count, int code) const {
+    return (1 + k(count, code)) * tck - p.buf > last_ref(tick);
   }
 
   // EARLY at the read tick. FB is the OR of the MUX pulses and the held pulses, each tCK/2 wide, and
@@ -181,7 +184,7 @@ struct Loop {
   bool early_at_read(int count, int code) const {
     double mux = fixed(code) - p.buf - p.entry - p.sum + p.mux;
     double held = fixed(code) - p.buf + count * p.u_bwd + centring;
-    double ref = last_ref();
+    double ref = last_ref(read_tick());
     auto high = [&](double rise) { return rise + p.ap <= ref && ref < rise + p.ap + tck / 2; };
     for (int edge = -2; edge <= 0; edge++)
       if (high(edge * tck + mux)) return true;

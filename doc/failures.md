@@ -315,6 +315,25 @@ schematic unless marked as model figures.
 - **Scripted EARLY against CALIBRATE.** The re-acquisition test drove EARLY as a fixed alternating pattern,
   which gives two SAR results a few codes apart and CAL_FAIL once CALIBRATE came in. Its start-up now follows a
   ramp detector of ten codes a unit until the first LOCK.
+- **No calibration from count 0 with FB late** (logic bench, one sweep offset at five of six corner and
+  frequency pairs, and `calibrate_at_count_0_ratio_13`). The window gives count 0 to residuals down to
+  -0.5 forward unit, so the first SAR can end below 16 at count 0, and CALIBRATE could only step up. At
+  count 1 the lock code was then below the bank and the second SAR ended on code 1. When that step fails,
+  CALIBRATE now searches the next k at code 16 in steps of 4 counts, calibrates there and returns to
+  count 0 and the first code. These cases lock at tick 38 to 44 instead of 20.
+- **First SAR on a rail at the window's count** (`sweep_tt_533`, `drift_top_rail` at tt). With t_u_bwd
+  5.9 ps longer than t_u_fwd, count 16 held FB 139 ps late and the first SAR ended on code 1, which
+  CALIBRATE took as out of range. It now moves the count once toward the room, runs the SAR again,
+  calibrates there and returns to the window's count when the code there is 0 to 31.
+- **First SAR step a tick later in a re-acquisition too.** Moving the first decision one tick after the
+  read for every acquisition cost the 40-cycle preset run a tick. The model from a 300 ps preset at
+  ss_hot and 800 MHz then did not lock within its 40 cycles (cycle 35 before, `make model
+  CORNER=ss PRESET=300`, 2026-12-21). The later step is kept for the first SAR before a calibration,
+  where a wrong step would spoil `unit_lsb`, and a calibrated part steps on the read tick as before.
+- **Temperature walk miss misread.** The miss in `temperature_walk_ff_cold_800` was put down to LOCK
+  rising while the code walked back. LOCK is in fact held through the walk, and the error on the tick
+  the drift stops is t_lsb + 0.2 ps because TRACK lags a ramp of 0.81 ps a tick by up to one LSB plus
+  the drift. The case stays listed, and no change in the logic was made for it.
 
 ## Receivers
 

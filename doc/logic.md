@@ -44,8 +44,8 @@ Mode 2 must be given a `START_LSB` of 1 or more, because TRACK uses `unit_lsb` f
 |---|---|---|---|
 | 0 | POWERUP | codes held, receivers biased | 4 ticks, then TRACK if the calibration and the codes are valid, else ACQUIRE |
 | 1 | ACQUIRE | code 16 applied for a tick, then ACQREQ for one tick (never while STBY is remembered), then the capture is read | Count 0 to 31 with FIRED goes to SAR. Count 32 or no launch twice gives CAL_FAIL. |
-| 2 | SAR | successive approximation of the fine code from 16 in steps of 8, 4, 2 and 1 | 4 decisions, then TRACK if the calibration is valid, else CALIBRATE |
-| 3 | CALIBRATE | count stepped by one unit, second SAR, `unit_lsb` from the two codes, count and code restored | TRACK, or CAL_FAIL if either SAR ends on code 1 or 31 or `unit_lsb` is outside 4 to 28 |
+| 2 | SAR | successive approximation of the fine code from 16 in steps of 8, 4, 2 and 1, the first step one tick after the read unless the calibration is valid | 4 decisions, then TRACK if the calibration is valid, else CALIBRATE |
+| 3 | CALIBRATE | count stepped by one unit, second SAR, `unit_lsb` from the two codes, count and code restored. A first SAR on a rail moves the count once, and count 0 with FB late searches the next k (see Calibration). | TRACK, or CAL_FAIL on a second rail, a failed search, or `unit_lsb` outside 4 to 28 |
 | 4 | TRACK | ±1 LSB a tick. At code 31 (early) or 0 (late) the count steps and the code moves by `unit_lsb`. | re-acquisition on a loss of lock or at a rail of the line |
 | 5 | STANDBY | codes held | LCLK returns with STBY low, then POWERUP |
 | 7 | CAL_FAIL | codes held, LOCK low | reset, a forced acquisition or enable cleared, but not a standby |
@@ -64,13 +64,24 @@ Code 6 is unused and returns to POWERUP.
 
 ### Start-up
 
-From reset the product runs POWERUP for ticks 1 to 4 and enters ACQUIRE with code 16. ACQREQ goes out at tick 5, so the code has been applied for a whole tick and FINE has latched it before the forward run. The capture loads the line by itself from the freeze, and the logic copies the count from `count_t` at tick 6, where it also takes the first SAR decision. The SAR ends at tick 9. CALIBRATE takes ticks 10 to 15 and TRACK starts at tick 16. In the logic bench LOCK comes at tick 19 (152 CK cycles) at every corner and both frequencies.
+From reset the product runs POWERUP for ticks 1 to 4 and enters ACQUIRE with code 16. ACQREQ goes out at tick 5, so the code has been applied for a whole tick and FINE has latched it before the forward run. The capture loads the line by itself from the freeze, and the logic copies the count from `count_t` at tick 6 and leaves the code at 16. The first SAR decision is taken at tick 7 and the SAR ends at tick 10. CALIBRATE takes ticks 11 to 16 and TRACK starts at tick 17. In the logic bench LOCK comes at tick 20 (160 CK cycles) at every corner and both frequencies.
+
+The first SAR decision waits one tick after the read so that it always rests on the held line at the new count. A wrong first step would leave the first SAR up to 8 codes off and spoil `unit_lsb`. A calibrated part, in a re-acquisition or in `START_MODE` 1, still takes its first step on the read tick. There a wrong step only costs TRACK a few ticks, and the 40-cycle transistor loop run has no tick to spare. With the later step in both cases, the model from a 300 ps preset at ss_hot and 800 MHz no longer locked within its 40 cycles, against cycle 35 with the step on the read tick (`make model CORNER=ss PRESET=300`, 2026-12-21, committed parameter files). At k = 2 and ss_hot the read tick sees the first held edge in the model and in the logic bench, but in the transistor loop the margin is only about 50 ps (`doc/acquisition.md`).
 
 Note that the SAR takes four decisions on a 5-bit code, so it always ends on an odd code. The two SAR results of CALIBRATE therefore differ by an even number, and `unit_lsb` is within two codes of the true ratio t_u/t_lsb.
 
 ### Calibration
 
-CALIBRATE steps the count toward the side where the fine code has room: down when the first SAR ended below 16, up otherwise. At count 0 it can only step up and at count 31 only down. The second SAR starts from 16, `unit_lsb` is the code difference in the expected direction, and the count and the first code are then restored with a second `count_ld`. A SAR that ends on code 1 or 31 has run out of range, so its difference means nothing and the calibration fails. A bank narrower than one unit always ends there.
+CALIBRATE steps the count toward the side where the fine code has room: down when the first SAR ended below 16, up otherwise. At count 0 it steps up and at count 31 down. The second SAR starts from 16, `unit_lsb` is the code difference in the expected direction, and the count and code are then set with a second `count_ld`. A second SAR that ends on code 1 or 31 has run out of range, so its difference means nothing and the calibration fails. A bank narrower than one unit always ends there.
+
+Two cases need more than the one step:
+
+- **First SAR on a rail.** The lock point at the window's count then lies at the edge of the bank or beyond it. This happens at tt at high counts, because t_u_bwd exceeds t_u_fwd by 5.9 ps a unit. CALIBRATE moves the count once toward the room (down from code 1, up from code 31), runs the SAR again and calibrates from there. At the end it returns to the window's count with the code moved by `unit_lsb`, if that code is 0 to 31, and otherwise stays one count away. A second rail gives CAL_FAIL.
+- **Count 0 with FB late.** The window gives count 0 to residuals of −0.5 to +0.5 forward unit, so the lock point at count 0 can need a code below 16 while no count lies below. When the step up to count 1 fails, the room below count 0 is taken on the next k, about tCK/t_u counts up. At code 16 the logic loads counts 4, 8, 12 and so on until FB turns late after it has been early, which brackets the next k's lock point. One more probe two counts back then picks a count whose lock code lies within one unit of 16. The calibration runs there, and the loop returns to count 0 and the first SAR's code. A search that would pass count 31 gives CAL_FAIL.
+
+We took the next k by a search in the logic because a re-acquisition cannot reach it. Every request goes out at code 16, so the window reads count 0 again. A calibration at count 1 alone does not work either, because the lock code there is below the bank at ff_cold (the bank spans 2.4 units) and at tt whenever the first code is below about 12.
+
+Each probe count is held for two ticks, because `count_ld` must never be high on two ticks running. The stride of 4 assumes that FB stays early over more than 4 counts, which is tCK/(2·t_u_bwd) counts (4.48 at ss_hot and 800 MHz). A narrower early run would at worst skip to a later bracket, which still gives a valid pair. In the logic bench the search cases lock at tick 38 to 44 (304 to 352 CK cycles) against tick 20 without a search.
 
 The calibration-valid flag is cleared by reset and by CAL_FAIL, and set when CALIBRATE completes. An acquisition runs CALIBRATE after its SAR only while the flag is clear, so a re-acquisition of a calibrated part goes ACQUIRE, SAR, TRACK. We chose this because the transistor loop bench (`START_MODE` 1 with a preset `START_LSB`) runs 40 CK cycles, which is five ticks. Its run starts as a re-acquisition, and with CALIBRATE (six ticks, with the count moved by a unit and back) it would end before TRACK.
 
@@ -85,6 +96,8 @@ Every re-acquisition from TRACK drops LOCK and adds one to the loss-of-lock coun
 ### Count handoff
 
 The logic presents one count, `count_td`, to both lines. It changes only at an LCLK rise and is stable for the whole tick. It is decoded from the count register, so it settles a clock-to-output delay and two gate delays after the rise. `count_ld` is high for exactly one tick each time the count changes in CALIBRATE or TRACK. The order in which the analog takes a handoff (LINE_R on an ICLK fall, LINE_F on the next ICLK rise, FINE on its first output fall after LINE_R's load) belongs to the capture cell and is not made by the logic. The logic bench checks that `count_ld` is never high two ticks running and that `count_td` is always a thermometer that matches the count the line holds in TRACK.
+
+The logic changes count and code on the same LCLK rise and cannot order them within a tick. The one output edge that leaves with the new code and the old count, when the hold path from ICLK to the FINE output is longer than tCK (`doc/failures.md`, behavioural model), must therefore be handled in the capture cell.
 
 ## Standby
 
@@ -140,7 +153,7 @@ The bench's loop model (`tb/loop_model.h`) reads `model/params_tt.inc`, `params_
 - EARLY is high when error + t_ap < 0. It is decided on the codes applied at one tick and sampled at the next.
 - The acquisition follows the `div` cell and the XSPICE model. A request made at one tick closes the window at the ICLK rise R_c five cycles later, and the next tick reads the capture at R_c + 3 cycles plus the ICLK to LCLK delay (4·t_buf, as in the XSPICE model). The MUX passes the ICLK rises R_c − 2 to R_c, and the held line sends its first edge from R_c + 1.
 - Only the MUX edges from R_c − 2 and R_c − 1 can launch inside the window, so the window reaches T_fixed(16) below 2·tCK + t_u_fwd/2 (k of 1 or 2). A longer loop fires no launch.
-- The detector samples FB at every REF rise, and FB is the OR of the MUX pulses and the held pulses, each tCK/2 wide. At the read tick the bench presents the decision of the last REF rise before it. The first held edge is decided at R_c + (1 + k) cycles − t_buf, before the read tick for k of 1 and 2, so the first SAR step is taken on the held line at the new count. In the transistor loop that margin at k = 2 is only the ICLK buffer plus about 50 ps at ss_hot (`doc/acquisition.md`), because the detector resolves slowly there.
+- The detector samples FB at every REF rise, and FB is the OR of the MUX pulses and the held pulses, each tCK/2 wide. At the read tick the bench presents the decision of the last REF rise before it, and at every later tick the decision on the codes of the tick before. The first held edge is decided at R_c + (1 + k) cycles − t_buf, before the read tick for k of 1 and 2 and before the next tick for any k the window reaches. In the transistor loop the margin at the read tick at k = 2 is only the ICLK buffer plus about 50 ps at ss_hot (`doc/acquisition.md`), because the detector resolves slowly there.
 - A request made while PD is high, or cut by a STBY rise before the next tick, fires no launch and leaves the line's count as it was.
 
 t_rx drops out because both detector inputs pass a receiver.
@@ -151,7 +164,7 @@ t_rx drops out because both detector inputs pass a receiver.
 |---|---|---|
 | Start-up | `startup_` each corner at 533 and 800 MHz | LOCK within 200 ticks and held 200 more, count equal to the window's, one request, CALIBRATE run, `unit_lsb` within 2 of t_u/t_lsb, final error within one LSB of −t_ap |
 | T_fixed sweep | `sweep_` each corner at 533 and 800 MHz | 24 offsets over one tCK, each locking at the window's count without CAL_FAIL. An offset whose run passes the line must give CAL_FAIL. |
-| First SAR step | `first_sar_before_held_edge_ss_hot_800` | From reset at k = 2 the first held edge is decided before the tick that reads the capture. The first SAR ends within one code of the lock point, and LOCK comes within 400 CK cycles. |
+| First SAR step | `first_sar_before_held_edge_ss_hot_800` | From reset at k = 2 the code stays at 16 on the read tick, and the first step follows the held line's decision at the window's count. The first SAR ends within one code of the lock point, and LOCK comes within 400 CK cycles. |
 | Calibration | `bank_0p8_unit_`, `bank_unit_2_codes_`, `residual_plus_1_`, `residual_minus_1_` at each corner, `calibrate_at_count_31`, `calibrate_at_count_0_ratio_13` | A bank of 0.8 unit and a unit of 2 codes give CAL_FAIL. Residuals of ±1 unit (the held line set to zero error at count 6, the capture reading 7 or 5) and the forced step down at count 31 calibrate and lock. At ff_cold with t_u/t_lsb = 13, a run of 0.05 unit and a held delay 0.3 unit longer leave count 0 with a residual of −0.25 unit, which must calibrate and lock at count 0. |
 | Re-acquisition | `reacquire_near_top`, `reacquire_near_bottom` | after a 0.4·tCK phase step from code 27 or more (3 or less), one request with code 16, relock at the window's count, loss counter 1 |
 | Interrupted re-acquisition | `reacquire_standby`, `reacquire_standby_late_lclk`, `reacquire_enable_clear`, `reacquire_standby_on_retry` | A standby (LCLK stopping at once, or after one more edge) or an enable clear lands on each of the 8 ticks from the entry to ACQUIRE on. Every run relocks at the window's count with LOCK dropped once, loss counter 1 and no CALIBRATE. With the first request missing its launch and a standby cutting the second, the part must not stay in CAL_FAIL and relocks after a new calibration. |
@@ -170,26 +183,35 @@ Every case also fails on a request without code 16 for a whole tick, a `count_ld
 
 ### Results
 
-From `tclsh scripts/logic_bench.tcl` and `tclsh scripts/logic_reset.tcl` with the loop model on the `div` cell's timing: `cases = 74`, `failures = 8`, `unknown_outputs = 0`. `tclsh tests/run_tests.tcl` gives 245 passed and 8 failed, all 8 listed in `tests/misses`, and the planted fault `calibrate_accepts_small_unit` is caught (11 failures). The loop model used the fitted parameter files of the tt, ss_hot and ff_cold blocks runs. Start-up in that run:
+From `tclsh scripts/logic_bench.tcl` and `tclsh scripts/logic_reset.tcl` (2026-12-21) with the loop model on the committed parameter files of the tt, ss_hot and ff_cold blocks runs: `cases = 74`, `failures = 1`, `unknown_outputs = 0`. `tclsh tests/run_tests.tcl` gives 245 passed and 1 failed, the one listed in `tests/misses`. With the planted fault `calibrate_accepts_small_unit` the logic bench gives 4 failures (`bank_unit_2_codes_` at each corner and the listed miss). Start-up in that run:
 
 | Corner | 533 MHz count (k) | 800 MHz count (k) | `unit_lsb` (t_u_bwd/t_lsb) | LOCK, ticks |
 |---|---|---|---|---|
-| tt | 5 (1) | 12 (2) | 10 and 10 (10.91) | 19, 19 |
-| ss_hot | 0 (1) | 4 (2) | 12 and 10 (10.69) | 19, 19 |
-| ff_cold | 12 (1) | 4 (1) | 14 and 14 (13.29) | 19, 19 |
+| tt | 5 (1) | 12 (2) | 10 and 10 (10.91) | 20, 20 |
+| ss_hot | 0 (1) | 4 (2) | 12 and 10 (10.69) | 20, 20 |
+| ff_cold | 12 (1) | 4 (1) | 14 and 14 (13.29) | 20, 20 |
 
 Stimuli are derived from the parameters at run time. A stimulus whose loop at code 16 lies beyond the window's reach is run one tCK shorter, which gives the same run and count on a lower k. This applies to the sweep offsets, the residual cases, `bank_unit_2_codes_` (whose wide LSB lengthens T_fixed(16)) and the phase steps of `register_loss_clear_on_loss`, and `drift_bottom_rail_` starts at k = 1 so that its re-acquisition lands on k = 2. `frequency_out_of_range` runs at T_fixed(16) + 32.2·t_u_fwd (4483 ps at tt), the residual cases set the held line to zero error at count 6, `drift_top_rail` runs at 32.2 forward units with the run at 31.45 units on k = 2, and `calibrate_at_count_31` shortens the held delay by 31·(t_u_bwd − t_u_fwd), because a fitted line always leaves count 31 with the code below 16.
 
-Eight cases fail and are listed as missed (`signoff/pending`, `dll:spec:logic_bench`, and `tests/misses`):
+The seven cases that CALIBRATE used to fail now pass:
 
-- The window gives count 0 to residuals of −0.5 to +0.5 forward unit. Count 0 with FB late needs a code below 16, CALIBRATE can only step up from count 0, and the second SAR ends on code 1. One sweep offset fails this way at every corner and frequency but tt at 800 MHz, and so does `calibrate_at_count_0_ratio_13`.
-- t_u_bwd exceeds t_u_fwd (by 5.9, 5.1 and 3.1 ps), so the held error grows by that difference a count. At tt count 16 holds FB 139 ps late in the 533 MHz sweep, and count 31 at least 133 ps late, so the first SAR ends on code 1 (`sweep_tt_533`, `drift_top_rail`). The top rail case passes at ss_hot and ff_cold.
-- In `temperature_walk_ff_cold_800` LOCK rises at count 19 while the code is still walking back from the last drift block, at code 14, which is 6.1 ps from the lock point and 0.2 ps beyond the one-LSB limit. From the next tick the loop dithers on codes 15 and 16.
+- One sweep offset at every corner and frequency but tt at 800 MHz, and `calibrate_at_count_0_ratio_13`, read count 0 with FB late. Where the step up to count 1 fails they now search the next k and lock at count 0 (tick 38 to 44). `calibrate_at_count_0_ratio_13` ends at count 0, code 12, with `unit_lsb` 12 against 13.
+- In `sweep_tt_533` count 16 held FB 139 ps late and the first SAR ended on code 1. It now calibrates from count 15 and locks at count 16, code 2, at tick 26. `drift_top_rail` at tt starts in the same way from count 31 and passes.
 
-With the earlier divider the loop model read the capture one cycle after the first held edge left, so at k = 2 the first SAR step was taken on the detector's idle decision. `startup_ss_hot_800`, `first_sar_before_held_edge_ss_hot_800` and the three `residual_minus_1_` cases failed that way. The `div` cell's read tick, three cycles after R_c, decides the first held edge in time, and those five cases now pass with the RTL unchanged. `first_sar_before_held_edge_ss_hot_800` now checks that the read tick sees the held edge, where it used to check that it did not.
+One case fails and is listed (`tests/misses`, `dll:spec:logic_bench` in `signoff/pending`). In `temperature_walk_ff_cold_800` LOCK is held through the walk, and the check is made on the tick the drift stops. While TRACK follows a drift of d ps a tick with one-LSB steps, the error reaches t_lsb + d just before each double step. The last block drifts at −0.81 ps a tick, and the error is then −5.6 ps at code 14, 0.2 ps beyond one LSB (5.9 ps) once t_ap is counted. From the next tick the loop dithers on codes 15 and 16. A first-order loop with one-LSB steps cannot keep within one LSB under a ramp, so the logic is unchanged here. Taking the check one tick after the drift stops, or allowing t_lsb plus the last drift, would pass it. Because of this case the logic bench still fails without the planted fault.
+
+The `div` cell's read tick comes three cycles after R_c and decides the first held edge in time at k = 1 and 2, so the first SAR was already right at ss_hot and 800 MHz in the bench and the model before the step was moved. `first_sar_before_held_edge_ss_hot_800` now checks that an uncalibrated part leaves the code at 16 on the read tick. A copy of the logic that steps on the read tick fails it.
 
 The window's reach is a limit of the cells rather than of the logic. At 800 MHz a loop longer than 2·tCK + t_u_fwd/2 (2.55 ns at tt, 2.57 ns at ss_hot) cannot be acquired, and the logic ends in CAL_FAIL after two requests. At ss_hot T_fixed(16) is 1.90 ns, which leaves about 0.67 ns of drift.
 
-We also ran the ngspice model (`model/run.tcl -cold 1 -cycles 300`, each corner at 1.25 and 1.876 ns, 2026-12-20) from reset with the logic as it was before the standby, hold, override and loss-counter changes, which leave the start-up sequence unchanged. That run was not repeated with the present logic. It used a copy of `model/` whose `compile.tcl` passes `START_MODE` and `START_LSB`. It used the budget parameter values and locked at cycles 90 to 107, with final errors from −6.1 to +2.8 ps. The committed `model/compile.tcl` and `scripts/loop.tcl` still pass the old parameters and stop in iverilog until they are changed (`signoff/pending`, `loop_logic_params`).
+The ngspice model with the committed parameter files (`make model CORNER=... FREQ=...`, 2026-12-21) from reset:
 
-Not run here: the OpenROAD flow, a gate-level simulation, and the logic in the transistor loop. `make logic` ends in an error because the flow is not built, and with the listed misses it now stops after the logic bench. Yosys (`read_slang`, `synth -top dll_ctrl`) synthesises the RTL in all three start modes.
+| Corner | 800 MHz lock, cycles | 533 MHz lock, cycles | Final error at 800 MHz, ps |
+|---|---|---|---|
+| tt | 132 | 131 | −8.2 |
+| ss_hot | 132 | 123 | −18.1 |
+| ff_cold | 131 | 131 | −3.9 |
+
+Each is 8 cycles (one tick) later than with the step on the read tick. From a 300 ps preset (`make model CORNER=... PRESET=300`, `START_MODE` 1) the lock cycles are unchanged at 27, 35 and 18.
+
+Not run here: the OpenROAD flow, a gate-level simulation, and the logic in the transistor loop. `make logic` ends in an error because the flow is not built, and with the listed miss it stops after the logic bench. Yosys (`read_slang`, `synth -top dll_ctrl`) synthesises the RTL in all three start modes, with 1281 generic cells in the product build against 931 before the rail step and the search.
