@@ -41,7 +41,7 @@ module dll_ctrl #(
   localparam logic [1:0] CAL_CHECK = 2'd2;
   localparam logic [1:0] CAL_PROBE = 2'd3;
 
-  // Where CALIBRATE leaves the loop
+  // CALIBRATE RETURN POINTS
   localparam logic [1:0] HOME_BASE   = 2'd0;   // count and code of the first SAR
   localparam logic [1:0] HOME_ZERO   = 2'd1;   // count 0 and home_code, after a search on the next k
   localparam logic [1:0] HOME_ABOVE  = 2'd2;   // one count above the first SAR
