@@ -47,6 +47,21 @@ schematic unless marked as model figures.
   show. The first stage now drives the last at fanout 2.3 (-3.2, -6.1 and -2.4 ps at tt, ss_hot and
   ff_cold). The replica's OUTN flip n device was trimmed from 0.6 to 0.55 um at the same time, so
   OUTP and OUTN stay within 3 ps (replica bench).
+- **RX_R behind RX_T on the replica's edge** (R21). With eight scaled legs the pad edge into 0.25 pF was
+  RC-shaped and 95, 148 and 64 ps (20-80 %) at tt, ss_hot and ff_cold, and RX_R ran 10.3, 16.0 and
+  5.1 ps behind RX_T. In scratch copies of the rx bench a CK ramp of 96 ps cost RX_T 6 ps at tt and an
+  RC-shaped CK edge of 101 ps cost 17 ps, so the receiver answers to the tail of the edge as well as to
+  its length. Shorter load resistors or a doubled input pair moved all three receivers together and
+  left the gap at 10 ps. A stronger single pre-driver could not sharpen the leg gates from the slow
+  tree end without loading it (the far node 20 ps later at m = 12). A pair skew shows up in RX_R too,
+  about 0.2 ps per ps, and a late OUTN costs more. The replica now has sixteen legs behind a
+  three-stage taper and a four-stage complement at a sixteenth of the load, which holds the pair within
+  1.3 ps. RX_R now lags by 2.6, 5.4 and 0.5 ps, the replica is 26 to 37 ps slower (0.379 ns at tt) and draws 11 to 14 %
+  more (rx and replica benches, `signoff sim signoff/dll.toml rx --corner tt`, and ss_hot, ff_cold,
+  2026-12-21, schematic). The 3 ps goal is still missed at ss_hot, where the edge is 88 ps. Stronger
+  legs would close it but break the 15 % current budget at ff_cold, and replica_ns in the blocks bench
+  at ss_hot is already 0.993 ns against 1.0 (`signoff sim signoff/dll.toml blocks --corner ss_hot`,
+  2026-12-21, schematic).
 
 ## Behavioural model
 
