@@ -1,34 +1,68 @@
 div bench: divider and acquisition sequencer at 800 MHz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
+.include ../cells/rx.sp
+.include ../cells/clkbuf.sp
+.include ../cells/det.sp
 .include ../cells/launch.sp
 .include ../cells/div.sp
 
-.param tck=1.25n
+.param tck=1.25n edge=100p cm=0.75 swing=0.25
 .options method=trap
 
+* ICLK LOAD
+* The 32 entry gates of the two lines at about 2.5 fF, one MUX input and about 32 fF of wire, as in
+* the rx bench less its divider inverter, whose place the divider itself takes.
+.subckt entry_gate IN VDD VSS
+xp out IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xn out IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+.ends entry_gate
+
+.subckt entry_gate8 IN VDD VSS
+x1 IN VDD VSS entry_gate
+x2 IN VDD VSS entry_gate
+x3 IN VDD VSS entry_gate
+x4 IN VDD VSS entry_gate
+x5 IN VDD VSS entry_gate
+x6 IN VDD VSS entry_gate
+x7 IN VDD VSS entry_gate
+x8 IN VDD VSS entry_gate
+.ends entry_gate8
+
+.subckt iclk_line_load IN VDD VSS
+x1 IN VDD VSS entry_gate8
+x2 IN VDD VSS entry_gate8
+x3 IN VDD VSS entry_gate8
+x4 IN VDD VSS entry_gate8
+xmux IN VDD VSS entry_gate
+xcwire IN VSS sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+.ends iclk_line_load
+
 * SUPPLIES
-* the clock drivers have their own source so that i(vdd) is the divider alone
+* The receivers, clock buffers and loads have their own source so that i(vdd) is the divider alone.
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
+vpd pd 0 0
 
-* CLOCKS
-* Ideal edges through 40 ohm into two kit inverters per side, the last one loaded with 60 fF
-* for the line entry gates that ICLK and ICLKB also carry.
-vck ckin 0 pulse(0 {vdd} 0.5n 80p 80p {tck/2-80p} {tck})
-vckb ckbin 0 pulse({vdd} 0 0.5n 80p 80p {tck/2-80p} {tck})
-rck ckin ck1 40
-rckb ckbin ckb1 40
-xck1p ck2 ck1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xck1n ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xck2p clk ck2 vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xck2n clk ck2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xckb1p ckb2 ckb1 vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckb1n ckb2 ckb1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckb2p clkb ckb2 vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xckb2n clkb ckb2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcclk clk 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xcclkb clkb 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* CK AND CKB
+* CK starts 0.2 ns earlier than the old inverter-driven CLK did, so that ICLK rises near the times
+* the measures below expect (0.65 ns plus whole cycles at tt).
+vck ckgen 0 pulse({cm-swing} {cm+swing} 0.3n {edge} {edge} {tck/2-edge} {tck})
+vckb ckbgen 0 pulse({cm+swing} {cm-swing} 0.3n {edge} {edge} {tck/2-edge} {tck})
+rck ckgen ck 40
+rckb ckbgen ckb 40
+cck ck 0 0.3p
+cckb ckb 0 0.3p
+
+* RECEIVERS AND CLOCK BUFFERS
+xrxt ck ckb ref pd vdrv 0 rx
+xrxb ckb ck refb pd vdrv 0 rx
+xdet ref 0 early vdrv 0 det
+xdetdummy refb 0 earlyb vdrv 0 det
+xbuft ref clk vdrv 0 clkbuf
+xbufb refb clkb vdrv 0 clkbuf
+xloadt clk vdrv 0 iclk_line_load
+xloadb clkb vdrv 0 iclk_line_load
 
 * RESET AND REQUESTS
 * RSTN rises in the CLK low phase near 2.75 ns. LCLK rises near 13.7, 23.7, 33.7, 43.7 and 53.7 ns, and
