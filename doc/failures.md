@@ -239,6 +239,32 @@ schematic unless marked as model figures.
   coarse lock in 6 and 5 cycles (`signoff sim signoff/dll.toml loop --corner tt,ss_hot,ff_cold`, commit
   with the centring). The centring was taken out again. The fine bank's settling is the cause to remove
   (`fine_settling` in `signoff/pending`).
+- **The count load lost to the keepers** (handoff bench, tt, schematic). With a kit flop
+  (`sky130_fd_sc_hd__dfrtp_1`) on TD12, the 0.42 um jam gate and the uncut keeper settled at x_12 = 0.59 V
+  with TD12 pulled down to 1.41 V, so the new count bit never set. The loop bench drives TD from
+  dac_bridge outputs, which hid it. Each keeper now has a series device on both sides that LD cuts, and
+  the LD buffers are twice as wide for the 64 added gates.
+- **One edge with the new fine code and the old count at a handoff** (handoff bench, schematic, open).
+  The logic moves the count and the code on the same LCLK tick. FINE takes the code on its next output
+  fall, while the count passes the flop, the LD buffers, the jam and the T drivers and reaches both lines
+  at once, 354 to 615 ps after LD. The first edge after the code change therefore leaves with the new
+  code and the old count, as the model found, and the lines then change count wherever T12 lands in the
+  ICLK cycle. Figures from `signoff sim signoff/dll.toml handoff --corner C` (2026-12-21, count 11 to
+  12, code 31 to 20):
+
+  | Corner | Code, count after ICLK rise (ps) | Edges against the start (ps) | Worst step (ps) | Missing | Worst duty (%) | Settled shift (ps) |
+  |---|---|---|---|---|---|---|
+  | tt | 667, 1199 | -108, +46 | 154 | 0 | 43.8 | +3.5 |
+  | ss_hot | -311, 388 | -114, one edge lost, +84 | 1507 | 1 | 22.4 | +77 |
+  | ff_cold | 491, 914 | -68, +9 | 78 | 0 | 46.6 | +11.3 |
+
+  At ss_hot the code moved before the ICLK rise that the count followed, and the settled shift of
+  +77 ps against an ideal of about -7 ps is not explained yet. The fix needs two parts, neither built.
+  The capture should hold a register for each line, LINE_R's loaded on an ICLK fall and LINE_F's from
+  it on the next ICLK rise. FINE should take its code only for the first edge that entered LINE_R after
+  that load. The number of edges in flight between ICLK and the FINE output (one or two, depending on
+  the count and the corner) can be latched at the load from two small counters, one on ICLK and one on
+  the FINE output, and FINE then takes the code after that many more output falls.
 
 ## Loop bench
 
