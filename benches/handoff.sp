@@ -46,7 +46,7 @@ xdetdummy rxb 0 earlydummy vpwr 0 det
 
 * DIVIDER
 * RSTN rises in the ICLK low phase at every corner, so LCLK first rises on the ninth ICLK rise after
-* it (near 11.8 ns at tt). ACQREQ stays low and the line stays in hold.
+* it (near 12 ns at tt). ACQREQ stays low and the line stays in hold.
 vrstn rstn_src 0 pwl(0 0 1.4n 0 1.5n {vdd})
 rrstn rstn_src rstn 100
 vacq acqreq 0 0
