@@ -112,12 +112,26 @@ xdrive_many pre2 in_many vdd sum_driver
 xfine_many in_many out_many code_b code_b code_b code_a code_a vbank 0 fine
 xload_many out_many vdd split_load
 
+* FULL-RANGE STEPS
+* 0 to 31 and back, each landing a quarter period after an IN rise.
+.param jump_up=8.8n
+.param jump_down=16.3n
+vjump jump_source 0 pwl(0 0 {jump_up} 0 {jump_up+rise} {vdd} {jump_down} {vdd} {jump_down+rise} 0)
+rjump jump_source code_jump 50
+xdrive_jump pre2 in_jump vdd sum_driver
+xfine_jump in_jump out_jump code_jump code_jump code_jump code_jump code_jump vbank 0 fine
+xload_jump out_jump vdd split_load
+
 .csparam half={vdd/2}
 .csparam tol_steps={tol*1e12}
 .csparam first_change={start+0.1n-tck}
 .csparam start_time={start}
 .csparam stop_time={start+8*tck}
+.csparam half_period={tck/2}
+.csparam after_up={jump_up+tck/2}
+.csparam after_down={jump_down+tck/2}
 * Only the measured nodes are kept, because the whole deck at 1 ps steps needs about 2 GB.
+.save v(in_jump) v(out_jump)
 .save v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4) v(in7) v(out7)
 .save v(in8) v(out8) v(in15) v(out15) v(in16) v(out16) v(in17) v(out17) v(in24) v(out24)
 .save v(in31) v(out31) v(out_one) v(out_many) i(vmeter)
@@ -132,6 +146,7 @@ run
 foreach code 0 1 2 3 4 7 8 15 16 17 24 31
   meas tran delay$code trig v(in$code) val=$&half rise=4 targ v(out$code) val=$&half rise=4
 end
+meas tran fall0 trig v(in0) val=$&half fall=4 targ v(out0) val=$&half fall=4
 meas tran fall16 trig v(in16) val=$&half fall=4 targ v(out16) val=$&half fall=4
 meas tran fall31 trig v(in31) val=$&half fall=4 targ v(out31) val=$&half fall=4
 let fine_c0_ps = delay0*1e12
@@ -160,6 +175,52 @@ print fine_dnl_lsb
 meas tran meter_average avg i(vmeter) from=$&start_time to=$&stop_time
 let fine_idd_ua = -meter_average*1e6
 print fine_idd_ua
+
+* SETTLING AFTER A FULL-RANGE STEP
+* The first IN edges at least half a period after the step must be reached by every node's take
+* window. Their output edges are compared with the static bank at the new code on the same cycle.
+* The bank delay exceeds the period at ss_hot, so each output edge is looked for within half a
+* period of where the static delay puts it.
+let settle_worst = 0
+meas tran up_rise_in when v(in_jump)=$&half rise=1 td=$&after_up
+meas tran up_rise_ref_in when v(in31)=$&half rise=1 td=$&after_up
+let up_rise_expected = up_rise_in + delay31 - half_period
+meas tran up_rise_out when v(out_jump)=$&half rise=1 td=$&up_rise_expected
+meas tran up_rise_ref_out when v(out31)=$&half rise=1 td=$&up_rise_expected
+let settle_up_rise_ps = ((up_rise_out - up_rise_in) - (up_rise_ref_out - up_rise_ref_in))*1e12
+if abs(settle_up_rise_ps) gt settle_worst
+  let settle_worst = abs(settle_up_rise_ps)
+end
+meas tran up_fall_in when v(in_jump)=$&half fall=1 td=$&after_up
+meas tran up_fall_ref_in when v(in31)=$&half fall=1 td=$&after_up
+let up_fall_expected = up_fall_in + fall31 - half_period
+meas tran up_fall_out when v(out_jump)=$&half fall=1 td=$&up_fall_expected
+meas tran up_fall_ref_out when v(out31)=$&half fall=1 td=$&up_fall_expected
+let settle_up_fall_ps = ((up_fall_out - up_fall_in) - (up_fall_ref_out - up_fall_ref_in))*1e12
+if abs(settle_up_fall_ps) gt settle_worst
+  let settle_worst = abs(settle_up_fall_ps)
+end
+meas tran down_rise_in when v(in_jump)=$&half rise=1 td=$&after_down
+meas tran down_rise_ref_in when v(in0)=$&half rise=1 td=$&after_down
+let down_rise_expected = down_rise_in + delay0 - half_period
+meas tran down_rise_out when v(out_jump)=$&half rise=1 td=$&down_rise_expected
+meas tran down_rise_ref_out when v(out0)=$&half rise=1 td=$&down_rise_expected
+let settle_down_rise_ps = ((down_rise_out - down_rise_in) - (down_rise_ref_out - down_rise_ref_in))*1e12
+if abs(settle_down_rise_ps) gt settle_worst
+  let settle_worst = abs(settle_down_rise_ps)
+end
+meas tran down_fall_in when v(in_jump)=$&half fall=1 td=$&after_down
+meas tran down_fall_ref_in when v(in0)=$&half fall=1 td=$&after_down
+let down_fall_expected = down_fall_in + fall0 - half_period
+meas tran down_fall_out when v(out_jump)=$&half fall=1 td=$&down_fall_expected
+meas tran down_fall_ref_out when v(out0)=$&half fall=1 td=$&down_fall_expected
+let settle_down_fall_ps = ((down_fall_out - down_fall_in) - (down_fall_ref_out - down_fall_ref_in))*1e12
+if abs(settle_down_fall_ps) gt settle_worst
+  let settle_worst = abs(settle_down_fall_ps)
+end
+let fine_settle_ps = settle_worst
+print settle_up_rise_ps settle_up_fall_ps settle_down_rise_ps settle_down_fall_ps
+print fine_settle_ps
 
 * CODE CHANGES
 * Each edge of a stepped instance must land between the same edges of its two static codes,
