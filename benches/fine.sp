@@ -113,7 +113,7 @@ xfine_many in_many out_many code_b code_b code_b code_a code_a vbank 0 fine
 xload_many out_many vdd split_load
 
 * FULL-RANGE STEPS
-* 0 to 31 and back, each landing a quarter period after an IN rise.
+* 0 to 31 and back, each landing early in the IN high half.
 .param jump_up=8.8n
 .param jump_down=16.3n
 vjump jump_source 0 pwl(0 0 {jump_up} 0 {jump_up+rise} {vdd} {jump_down} {vdd} {jump_down+rise} 0)
@@ -177,8 +177,8 @@ let fine_idd_ua = -meter_average*1e6
 print fine_idd_ua
 
 * SETTLING AFTER A FULL-RANGE STEP
-* The first IN edges at least half a period after the step must be reached by every node's take
-* window. Their output edges are compared with the static bank at the new code on the same cycle.
+* The first IN edges at least half a period after the step are compared with the static bank at
+* the new code on the same cycle.
 * The bank delay exceeds the period at ss_hot, so each output edge is looked for within half a
 * period of where the static delay puts it.
 let settle_worst = 0

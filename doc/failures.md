@@ -372,6 +372,34 @@ schematic unless marked as model figures.
   stage 2 pulse reaches 1.77 V. With the series PMOS of the reset1 gate widened from 0.84 to 1.68 um,
   fine_glitch_ps at ss_hot rose from 16 to 161 (fine bench), so the gate is unchanged. The reset1
   waveform of that run was not looked at.
+- **Four banked nodes with restore pairs, not taken in.** A second four-node bank was tried on
+  2026-12-21, built to avoid the three failures of the first one:
+  - Each node carried a quarter of the plates (bit 0 on stage1 and stage2), and a restore pair ahead of
+    every banked driver gave it a sharp input. The 1.05 um plates and 1.2/3.1 um drivers were sized for
+    the ff_cold range (a scratch copy with 1.13 um plates spanned 244 ps at ff_cold and 638 at ss_hot).
+  - Every latch followed C directly. A node weighs ceil(code/2) or floor(code/2) plates, both monotonic,
+    so a code that some nodes had taken and others not yet still gave an edge between the two codes.
+  - Each window opened once its node had passed the next gate threshold and closed on the node ahead
+    (IN, stage1, the high-threshold sense of stage2, stage3). Open plates were held at the switch rail
+    for the whole window, which replaced the reset pulse.
+
+  At tt the fine bench was clean: fine_glitch_free = 1, fine_settle_ps 0.69, fine_range_ps 349,
+  fine_idd_ua 440.6 (`signoff sim signoff/dll.toml fine --corner tt`). At ss_hot a copy of the same
+  deck run with ngspice gave fine_glitch_ps 145 and fine_settle_ps 130 after the step from 31 to 0,
+  with fine_range_ps 550 and fine_c31_ps 1244. The windows of stage2 and stage4 (high rests) barely
+  opened at code 31 there, because the bank delay is longer than the period and a node rests for only
+  the half period less its own swing and the swing of the node ahead. In scratch runs take2 peaked at
+  0.25 to 1.0 V, so the stage 2 latches never took the new code. ff_cold was not finished. The fixed
+  delay also rose from 270 to 694 ps at ss_hot (fine_c0_ps), which the loop has not been run with.
+  Three faults were met on the way:
+  - Closing the stage 2 window through a NAND on restore1a left it open into the stage2 fall, because
+    restore1a (0.42 um NMOS on about 10 fF) falls in about 180 ps. fine_glitch_ps was 43 at tt until the
+    window closed on stage1 itself.
+  - A weak static keeper (l = 1 um) held a partly written latch near mid-rail for several cycles at
+    ss_hot, which made the first edges after a step from 31 to 0 up to 52 ps late. Clocked keepers
+    resolve it within the window.
+  - fine_dnl_lsb was 1.15 at tt and 1.20 at ss_hot. The steps 7 to 8 and 15 to 16, which swap whole
+    plate groups on stage1 and stage2, weighed 1.5 and 2.2 LSB at tt. The cause was not found.
 - **Bank current.** Doubling the plates and drivers raised the fine bench's supply current at code 16 and
   800 MHz from 207 to 381 uA at ss_hot (358 uA at tt, 330 uA at ff_cold).
 
