@@ -179,8 +179,8 @@ print fine_idd_ua
 * SETTLING AFTER A FULL-RANGE STEP
 * The first IN edges at least half a period after the step are compared with the static bank at
 * the new code on the same cycle.
-* The bank delay exceeds the period at ss_hot, so each output edge is looked for within half a
-* period of where the static delay puts it.
+* The bank delay can exceed the period, so each output edge is looked for within half a period
+* of where the static delay puts it.
 let settle_worst = 0
 meas tran up_rise_in when v(in_jump)=$&half rise=1 td=$&after_up
 meas tran up_rise_ref_in when v(in31)=$&half rise=1 td=$&after_up
