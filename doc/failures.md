@@ -372,6 +372,12 @@ schematic unless marked as model figures.
   stage 2 pulse reaches 1.77 V. With the series PMOS of the reset1 gate widened from 0.84 to 1.68 um,
   fine_glitch_ps at ss_hot rose from 16 to 161 (fine bench), so the gate is unchanged. The reset1
   waveform of that run was not looked at.
+- **Settling figure of the two-node bank.** The fine bench now steps a bank from 0 to 31 and back and
+  prints fine_settle_ps, the worst error of the first rising and falling edges half a period after
+  either step against the static bank. With the two-node bank it is 39 ps at tt (ngspice copy of the
+  deck, 2026-12-21) and 178 ps at ss_hot, so the goal of 10 ps is missed at both. The same ss_hot copy
+  gave fine_glitch_ps 306 against 16 in the signoff run of the deck without the step instance, which
+  is not explained yet. ff_cold was not run.
 - **Four banked nodes with restore pairs, not taken in.** A second four-node bank was tried on
   2026-12-21, built to avoid the three failures of the first one:
   - Each node carried a quarter of the plates (bit 0 on stage1 and stage2), and a restore pair ahead of
