@@ -15,16 +15,21 @@ vsum vsum 0 {vdd}
 vline vline 0 {line}
 
 * LINE ENDS
-* A kit inverter on the line rail drives each A0 node, loaded like a line node (about 25 fF).
+* A copy of a unit's backward stage on the line rail, enables on, drives each A0 node, loaded like a line
+* node (about 25 fF). SUM's two triggers have different trip points, so the edge rate must be a line's.
 vset_source set_source 0 pulse({line} 0 0.95n {edge} {edge} {tck/2-edge} {tck})
 vrst_source rst_source 0 pulse({line} 0 {0.95n+tck/2} {edge} {edge} {tck/2-edge} {tck})
 rset_source set_source set_gate 40
 rrst_source rst_source rst_gate 40
-xset_line_n setin set_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xset_line_p setin set_gate vline vline sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xset_line_pe set_p 0 vline vline sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.29 ps=12.58
+xset_line_pd setin set_gate set_p vline sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xset_line_nd setin set_gate set_n 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xset_line_ne set_n vdd 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015 pd=3.79 ps=7.58
 xset_node setin 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xrst_line_n rstin rst_gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrst_line_p rstin rst_gate vline vline sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrst_line_pe rst_p 0 vline vline sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.29 ps=12.58
+xrst_line_pd rstin rst_gate rst_p vline sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xrst_line_nd rstin rst_gate rst_n 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrst_line_ne rst_n vdd 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015 pd=3.79 ps=7.58
 xrst_node rstin 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * ICLK
@@ -59,6 +64,8 @@ xsplit_next split_out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .csparam half={vdd/2}
 .csparam line_half={(vdd-0.2)/2}
+.csparam line_low={0.2*(vdd-0.2)}
+.csparam line_high={0.8*(vdd-0.2)}
 .csparam low_level={0.2*vdd}
 .csparam high_level={0.8*vdd}
 .csparam quiet_level={0.1*vdd}
@@ -79,7 +86,18 @@ let sum_set_ps = set_delay*1e12
 let sum_rst_ps = rst_delay*1e12
 let sum_imbalance_ps = abs(sum_set_ps - sum_rst_ps)
 let sum_duty_pct = 100*(q_fall_a - q_rise_a)/(q_rise_b - q_rise_a)
-print sum_set_ps sum_rst_ps sum_imbalance_ps sum_duty_pct
+let sum_duty_error_pct = abs(sum_duty_pct - 50)
+meas tran q_rise_low when v(q)=$&low_level rise=1 td=4.5n
+meas tran q_rise_high when v(q)=$&high_level rise=1 td=4.5n
+meas tran q_fall_high when v(q)=$&high_level fall=1 td=$&q_rise_high
+meas tran q_fall_low when v(q)=$&low_level fall=1 td=$&q_fall_high
+meas tran in_rise_low when v(setin)=$&line_low rise=1 td=4.5n
+meas tran in_rise_high when v(setin)=$&line_high rise=1 td=4.5n
+let sum_rise_ps = (q_rise_high - q_rise_low)*1e12
+let sum_fall_ps = (q_fall_low - q_fall_high)*1e12
+let line_edge_ps = (in_rise_high - in_rise_low)*1e12
+print sum_set_ps sum_rst_ps sum_imbalance_ps sum_duty_pct sum_duty_error_pct
+print sum_rise_ps sum_fall_ps line_edge_ps
 
 * MUX
 meas tran mux_delay trig v(iclk) val=$&half rise=1 td=9.9n targ v(q) val=$&half rise=1 td=9.9n
