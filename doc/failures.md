@@ -451,3 +451,46 @@ schematic unless marked as model figures.
 - **Clock buffer at taper 6.** A first stage of 2.5/1 um in the halved clock buffer saved only 15 µW for
   the three buffers and made ICLK 26 ps later at tt, most likely because the slower edge into the last
   stage adds crowbar current there. Taper 4 is kept.
+
+## Combiner (SUM)
+
+- **Set and reset a gate apart (R22).** The set edge passed the pulse NAND and the pull-up, the reset edge
+  the same NAND, an inverter and the pull-down. Both line ends rise on their trigger, so the reset side needs
+  one inversion more whatever the topology. The inversion now sits in front of the reset pulse gate, a NOR,
+  so each output edge is one gate from its own pulse and the set path (with its twin in the launch cell) is
+  unchanged.
+- **Bench edges faster than the line's.** A first sizing met 0.04, 0.12 and 0.13 % at tt, ss_hot and
+  ff_cold on the sum bench, but in the line bench SUM took 0.34 % off the duty at tt and FINE lost 0.3 %
+  more than before. The bench drove A0 from a plain 2/5 um inverter, and the reset inverter's low trip point
+  then fired early on the slower edges of a real line end. The pull-down was also 2.5 um, so Q fell twice as
+  fast as it rose and FINE answered the two edges differently. The bench now drives A0 from a copy of a
+  unit's backward stage (20 to 80 % of the line swing in 166 ps at tt), and the pull-down is 1 um, so Q
+  rises in 67 ps and falls in 51 ps (20 to 80 %, tt). The line bench then gives 47.5 % at tt (codes 0, 16
+  and 31 give 48.5, 47.9 and 47.5 %), against 45.4 % with the first sizing and 45.7 % before
+  (`signoff sim signoff/dll.toml line --corner tt --samples 0`, schematic, 2026-12-21). ss_hot and ff_cold
+  were not rerun.
+- **Corner spread, still open.** The extra reset stage slows more at ss_hot than the set path. On the sum
+  bench with line-like edges the reset lags the set by 1.1, 10.0 and -4.0 ps at tt, ss_hot and ff_cold
+  (0.07, 0.78 and 0.32 % of duty), so the 0.2 % aim is met at tt only. A wider trigger inverter flattens
+  the spread (10 ps from ss_hot to ff_cold at 1.68 um, 14 ps at 1.5 um) but moves tt off by as much.
+- **Duty under mismatch, still open.** We ran the line bench's deck at code 16 and tt with the kit's
+  mismatch on in one group of blocks at a time. The other blocks' devices got `mult=1e12`, which in this
+  kit only scales the mismatch term (a scratch copy of the deck, not a bench). Each run times two output
+  cycles. The lines give nearly all of the spread.
+
+  | Mismatch on | Samples | 3 sigma of DLLCLKT duty, % |
+  |---|---|---|
+  | every block | 8 | 6.85 |
+  | both lines (units, line16, VREG, launch) | 6 | 6.33 |
+  | receivers and clock buffers (RX_T, RX_B, clkbuf, DET) | 5 | 1.39 |
+  | FINE | 4 | 0.97 |
+  | split, outbuf and replica | 3 | 0.64 |
+  | SUM | 3 | 0.56 |
+  | data pairs of every unit only (fwd and bwd pd, nd) | 3 | 2.54 |
+
+  The root sum of the block rows is 6.6 %, close to the run with every block on. With every block on, the
+  step across the lines spreads by 5.5 % (3 sigma) and every other step by under 1 %. The runs with every
+  block, lines, receivers, FINE and output on used the SUM sized before the bench change (pull-down 2.5 um),
+  and the SUM runs the final one. Three to eight samples give each figure to about +-30 %. For the same
+  three seeds the lines give 3.4 % and their data pairs alone 2.5 %, so the data pairs (n side 1 um in two
+  fingers at L = 0.15 um) carry about 55 % of the lines' variance and the entries, enables and VREG the rest.
