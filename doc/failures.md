@@ -467,8 +467,11 @@ schematic unless marked as model figures.
   unit's backward stage (20 to 80 % of the line swing in 166 ps at tt), and the pull-down is 1 um, so Q
   rises in 67 ps and falls in 51 ps (20 to 80 %, tt). The line bench then gives 47.5 % at tt (codes 0, 16
   and 31 give 48.5, 47.9 and 47.5 %), against 45.4 % with the first sizing and 45.7 % before
-  (`signoff sim signoff/dll.toml line --corner tt --samples 0`, schematic, 2026-12-21). ss_hot and ff_cold
-  were not rerun.
+  (`signoff sim signoff/dll.toml line --corner tt --samples 0`, schematic, 2026-12-21).
+- **Duty high at ss_hot, open.** The same bench at ss_hot gives 56.6 % at code 31 (50.7 and 51.3 % at
+  codes 0 and 16), against 46.5 % before, so the duty row now fails there. SUM adds 1.4 % over the lines
+  at code 16, about what its 10 ps reset lag on the sum bench gives, and FINE at code 31 adds most of the
+  rest on the slower Q fall of the 1 um pull-down. ff_cold was not rerun.
 - **Corner spread, still open.** The extra reset stage slows more at ss_hot than the set path. On the sum
   bench with line-like edges the reset lags the set by 1.1, 10.0 and -4.0 ps at tt, ss_hot and ff_cold
   (0.07, 0.78 and 0.32 % of duty), so the 0.2 % aim is met at tt only. A wider trigger inverter flattens
