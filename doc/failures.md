@@ -470,8 +470,9 @@ schematic unless marked as model figures.
   (`signoff sim signoff/dll.toml line --corner tt --samples 0`, schematic, 2026-12-21).
 - **Duty high at ss_hot, open.** The same bench at ss_hot gives 56.6 % at code 31 (50.7 and 51.3 % at
   codes 0 and 16), against 46.5 % before, so the duty row now fails there. SUM adds 1.4 % over the lines
-  at code 16, about what its 10 ps reset lag on the sum bench gives, and FINE at code 31 adds most of the
-  rest on the slower Q fall of the 1 um pull-down. ff_cold was not rerun.
+  at code 16, about what its 10 ps reset lag on the sum bench gives. The 5.4 % from code 16 to 31 arises
+  after FINE, whose slow settling at ss_hot is already open. Whether the slower Q fall of the 1 um pull-down
+  adds to it was not checked. ff_cold was not rerun.
 - **Corner spread, still open.** The extra reset stage slows more at ss_hot than the set path. On the sum
   bench with line-like edges the reset lags the set by 1.1, 10.0 and -4.0 ps at tt, ss_hot and ff_cold
   (0.07, 0.78 and 0.32 % of duty), so the 0.2 % aim is met at tt only. A wider trigger inverter flattens
