@@ -11,7 +11,7 @@ MC ?= 0
 corner_name = $(if $(filter ss ss_hot,$(1)),ss_hot,$(if $(filter ff ff_cold,$(1)),ff_cold,tt))
 SIGNOFF_CORNER_NAME := $(call corner_name,$(CORNER))
 
-.PHONY: all setup rtl loop bench model budget logic layout extract datasheet sweep test own-tests signoff clean
+.PHONY: all setup rtl loop bench crossings model budget logic layout extract datasheet sweep test own-tests signoff clean
 
 all: rtl
 
@@ -32,6 +32,37 @@ loop: setup rtl
 
 bench:
 	FREQ=$(FREQ) signoff sim $(CONFIG) $(BLOCK) --corner $(SIGNOFF_CORNER_NAME) $(if $(filter 1,$(MC)),--samples 20,)
+
+# CROSSINGS
+# Outside CI, one bench at a time. A run that misses a row or fails does not stop the others, and the
+# target fails at the end if any did. build/crossings/runs.txt collects each run's exit status and minutes.
+CROSSINGS_CONFIG := crossings/dll_crossings.toml
+CROSSINGS ?= slow_cold fast_hot_low tt_cap_high tt_cap_low
+CROSSING_BENCHES ?= rx det div capture vreg sum fine outbuf replica lineunit linebuf standby blocks
+
+crossings:
+	@mkdir -p build/crossings
+	@failed=0; \
+	for crossing in $(CROSSINGS); do \
+	  case $$crossing in \
+	    slow_cold) where="--corner ss_hot --at temp=-40" ;; \
+	    fast_hot_low) where="--corner ff_cold --at temp=110 --at vdd=1.71" ;; \
+	    tt_cap_high|tt_cap_low) where="--corner $$crossing" ;; \
+	    *) echo "make crossings: no crossing $$crossing" >&2; exit 2 ;; \
+	  esac; \
+	  mkdir -p build/crossings/$$crossing; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    start=$$(date +%s); \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench $$where --samples 0 -j 1 \
+	      --out build/crossings/$$crossing/$$bench > build/crossings/$$crossing/$$bench.log 2>&1; \
+	    status=$$?; \
+	    minutes=$$(awk -v s=$$(( $$(date +%s) - start )) 'BEGIN {printf "%.1f", s / 60}'); \
+	    echo "$$crossing $$bench status=$$status minutes=$$minutes" | tee -a build/crossings/runs.txt; \
+	    [ $$status -eq 0 ] || failed=$$((failed + 1)); \
+	  done; \
+	done; \
+	echo "make crossings: $$failed failed runs"; \
+	[ $$failed -eq 0 ]
 
 # MODEL
 # Runs from reset unless PRESET is given, which runs the 40-cycle case from a preset error. An empty
