@@ -152,6 +152,7 @@ and ends with the line "N passed, N failed" of the project's own tests. Other ta
 |---|---|
 | `make loop CORNER=ss FREQ=533 PRESET=-300` | the loop at another corner, frequency (MHz) or preset error (ps); `LOOP_CYCLES=N` shortens it while designing |
 | `make bench BLOCK=line` | one bench at `CORNER` (`rx`, `det`, `line`, `lineunit`, `linebuf`, `standby`, `capture`, `div`, `vreg`, `sum`, `fine`, `outbuf`, `replica`, `power`); `MC=1` adds 20 seeded mismatch samples |
+| `make crossings` | each block's shortest bench at the four crossing corners, one run at a time and outside CI (`doc/runs/crossings.md`) |
 | `make model CORNER=tt FREQ=800` | the behavioural loop from reset with the committed parameters of the corner |
 | `make logic` | the Verilator logic bench and the Icarus reset test; it then stops, as the OpenROAD flow is not built yet |
 
@@ -175,4 +176,5 @@ under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/
 | `scripts/` | Tcl: `dll_bench.tcl` (blocks and loop benches), `loop.tcl`, `model_fit.tcl`, `acquisition.tcl`, `spice.tcl`, `measure.tcl`, the logic runners |
 | `tests/` | known-answer tests of the measurements and the logic; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | `dll.toml`, the locked limits and the pending list |
+| `crossings/` | `dll_crossings.toml`, the tt corners at both passive corners, which CI does not run |
 | `doc/` | design review table, design failures, the acquisition and logic notes, and recorded runs |

@@ -451,3 +451,27 @@ schematic unless marked as model figures.
 - **Clock buffer at taper 6.** A first stage of 2.5/1 um in the halved clock buffer saved only 15 µW for
   the three buffers and made ICLK 26 ps later at tt, most likely because the slower edge into the last
   stage adds crowbar current there. Taper 4 is kept.
+
+## Crossings
+
+- **Hold deck window at slow_cold.** At ss with -40 °C the blocks bench stops in its first pass with
+  `bwd_8` out of interval. The hold deck runs 7.2 periods, and at the slow_cold unit (172 ps in the
+  capture bench) the count-31 edge reaches A8 about 0.6 ns after the deck ends. The deck's length must
+  follow the slowest unit, not the period. It is not changed here, so the line's own behaviour at count 31
+  on the unloaded rail (1.594 V) is not known at slow_cold.
+- **Full count at slow_cold** (open). lineunit and linebuf start VREG at 1.431 V, the level the lines'
+  current gives at slow_cold, and the held line at count 31 loses the 800 MHz clock there, as it does at
+  ss_hot below 1.48 V (full count at ss_hot, above).
+- **Acquisition near a whole period at fast_hot_low** (open). At ff, 110 °C and 1.71 V the blocks give a
+  fixed delay of 1286 ps, so the line must hold 12.96 units (1214 ps) at 800 MHz, 36 ps short of one
+  period. The model's acquisition loaded count 1, CALIBRATE stepped to count 2 and ran the code down to 1,
+  and `cal_fail` was asserted, so lock_reset_800 prints 999. The read appears to wrap by one period. The
+  acquisition needs margin against a run that lies within a few tens of ps of a period, or CALIBRATE must
+  be able to recover a wrapped count. Neither is in yet.
+- **Fine-bank glitch at slow_cold** (open). `fine_glitch_ps` is 12 against 10, the unsettled banked
+  nodes of `fine_settling` again.
+- **Count-4 open loop one period long at tt_cap_low** (open). The blocks bench gives `path4_delay_ps`
+  3045 at tt with both passives low, one period more than the count-0 delay plus four units, so
+  `needed_count` reads 0.83 in place of about 10.5. The CK-to-replica errors of the two decks differ by the
+  expected four units, so the pairing of replica edges with the CK edges that made them slipped by one
+  period in the count-4 deck. The rows of the bench are not affected, and the loop's preset is.
