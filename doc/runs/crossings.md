@@ -12,7 +12,7 @@ allow the crossings below, and we ran each block's shortest bench once at each o
 | tt_cap_low | `--corner tt_cap_low` | tt | 1.80 | 27 | low |
 
 The two tt corners are kept in `crossings/dll_crossings.toml`, which includes `signoff/dll.toml` (and
-through it the locked limits) and adds nothing else, so the benches, cells and rows are the project's own.
+through it the locked limits) and adds only these two corners, so the benches, cells and rows are the project's own.
 It is outside `signoff/` because CI runs every configuration there whole. signoff needs res with cap on
 this kit, and we moved res with cap, as the locked corners do. `make crossings` runs every bench at every
 crossing one at a time, each into its own folder under `build/crossings/`, and `CROSSINGS` and
