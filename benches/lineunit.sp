@@ -177,7 +177,7 @@ rlines_dc vreg_dc 0 1g
 .tran 2p 13n 0 10p
 
 .control
-save v(vreg) v(a0f) v(xliner.xfirst.a1) v(xliner.xfirst.a7) v(xliner.xfirst.a13) v(xliner.xsecond.a3) v(xliner.xsecond.a9) v(xliner.xsecond.a15) i(vlines) v(vreg_dc)
+save v(vreg) v(a0r) v(a0f) v(xliner.xfirst.a1) v(xliner.xfirst.a7) v(xliner.xfirst.a13) v(xliner.xsecond.a3) v(xliner.xsecond.a9) v(xliner.xsecond.a15) i(vlines) v(vreg_dc)
 * HOLD AT COUNT 31
 alterparam fwd = 0
 reset
@@ -227,6 +227,24 @@ if a31_fall < 0 | a1_fall < 0
   quit
 end
 meas tran vreg_hold avg v(vreg) from=$&a31_fall to=$&a1_fall
+
+* PULSE AT A0
+* The held line amplifies a duty error at its entry, so the narrower of the high and low pulses at
+* A0 shows how far the line is from losing the clock. Taken on a settled cycle from 9 ns.
+let a0_rise = -1
+let a0_fall = -1
+let a0_next = -1
+meas tran a0_rise when v(a0r)=$&half_line rise=1 td=9n
+meas tran a0_fall when v(a0r)=$&half_line fall=1 td=$&a0_rise
+meas tran a0_next when v(a0r)=$&half_line rise=1 td=$&a0_fall
+if a0_rise < 0 | a0_fall < 0 | a0_next < 0
+  echo "lineunit: the held line gives no whole cycle at A0 after 9 ns"
+  quit
+end
+let a0_high = 1e12 * (a0_fall - a0_rise)
+let a0_low = 1e12 * (a0_next - a0_fall)
+set pulse_high = "$&a0_high"
+set pulse_low = "$&a0_low"
 let backward_delay = a1_fall - a31_fall
 set backward = "$&backward_delay"
 set hold_vreg = "$&vreg_hold"
@@ -254,11 +272,22 @@ foreach shift 0 0.03
   meas tran vreg_first find v(vreg) at=10p
   echo "lineunit: forward run starts VREG at $&vreg_first V"
   let half_line = mean(v(vreg)) / 2
+  * HOLD rising at 0.1 ns sends a pulse down the line ahead of the launch, and it reaches the far
+  * units after the launch (A19 at 3.3 ns, A31 at 5.3 ns at ss_hot). The launched edge is followed
+  * in hops of six units, about 1 ns each, so that every hop takes the launched edge.
   let a1_rise = -1
+  let a7_rise = -1
+  let a13_rise = -1
+  let a19_rise = -1
+  let a25_rise = -1
   let a31_rise = -1
   meas tran a1_rise when v(xliner.xfirst.a1)=$&half_line rise=1 td=3n
-  meas tran a31_rise when v(xliner.xsecond.a15)=$&half_line rise=1 td=$&a1_rise
-  if a1_rise < 0 | a31_rise < 0
+  meas tran a7_rise when v(xliner.xfirst.a7)=$&half_line rise=1 td=$&a1_rise
+  meas tran a13_rise when v(xliner.xfirst.a13)=$&half_line rise=1 td=$&a7_rise
+  meas tran a19_rise when v(xliner.xsecond.a3)=$&half_line rise=1 td=$&a13_rise
+  meas tran a25_rise when v(xliner.xsecond.a9)=$&half_line rise=1 td=$&a19_rise
+  meas tran a31_rise when v(xliner.xsecond.a15)=$&half_line rise=1 td=$&a25_rise
+  if a1_rise < 0 | a7_rise < 0 | a13_rise < 0 | a19_rise < 0 | a25_rise < 0 | a31_rise < 0
     set failed = 1
   end
   meas tran vreg_flight avg v(vreg) from=$&a1_rise to=$&a31_rise
@@ -283,8 +312,15 @@ if $failed = 0 & unit_bwd_ps > 0
   let unit_supply_ps_per_mv = slope / 30 * 1e12 * 1e-3
   let vreg_preset_v = $preset
   let vreg_drift_mv = $drift
+  let a0_high_ps = $pulse_high
+  let a0_low_ps = $pulse_low
+  let a0_narrowest = a0_high_ps
+  if a0_low_ps < a0_high_ps
+    let a0_narrowest = a0_low_ps
+  end
+  let a0_narrowest_pct = 100 * a0_narrowest / (0.5 * 1250)
   print unit_fwd_ps unit_bwd_ps unit_mismatch_pct vreg_hold_v unit_supply_ps_per_mv
-  print vreg_preset_v vreg_drift_mv
+  print vreg_preset_v vreg_drift_mv a0_high_ps a0_low_ps a0_narrowest_pct
 else
   echo "lineunit: an edge was not found"
 end
