@@ -19,6 +19,11 @@ schematic unless marked as model figures.
   so 490 pF of thin-oxide NMOS now sits under the MIM plates and brings it to 28 dB at every corner (AC
   analysis of the cell with a 1.5 mA load, schematic). VREG now settles with a time constant of about 20 ns
   at full load and longer at light load, so the vreg bench takes its figures from 380 ns.
+- **Too low for the held line at full count at ss_hot.** Two follower devices settled at 1.473 V
+  under both lines at count 31 (lineunit, ss_hot), just under the level at which the held line keeps
+  the 800 MHz clock (Delay line, below). A third 96 um device lifts VREG at count 31 to 1.515 V at
+  ss_hot, 1.598 V at tt (1.564 V before) and 1.687 V at ff_cold (lineunit). The rejection at 20 MHz
+  falls to 24.1 dB at ss_hot, and supply_ripple reads 25.7 ps there (linebuf, ss_hot).
 
 ## Divider and sequencer
 
@@ -149,6 +154,23 @@ schematic unless marked as model figures.
   restored the levels and the current, but a count load 400 ps after an ICLK rise then left an 83 to
   144 ps pulse at A0 (old line 507 ps, VREG clamp 361 ps), and the cause is not isolated. The VREG
   clamp is kept, since the present capture loads at that phase.
+- **Held line at count 31 lost the clock at ss_hot.** The cause is not a fixed rise and fall
+  imbalance, which cancels over each pair of inverting units, but the amplification of the duty
+  error at the entry. The entry node A31 is driven through three pass stages in series and swings
+  only from 0.15 to 1.29 V. Its high pulse is 650 ps at a VREG of 1.47 V and 610 ps at 1.55 V. At
+  1.47 V the backward units lengthen the high pulse at the odd nodes by 18, 21, 34, 62 and 129 ps
+  over successive hops of six units. The even nodes then no longer reach the rail (A2 peaks at
+  1.39 V), and A0 is high for only 328 ps of the 1250 ps period. At 1.45 V the pulse dies before A8.
+  At 1.55 V the same units shorten it by 128 ps over 30 units, with no growth. These figures come from a study deck with VREG on an ideal source, made only to
+  find the mechanism (ss_hot, schematic). Driving the n2 gate of unit 31 from VDD rather than VREG
+  lengthened the entry pulse to 675 ps and lost the edge before A2, so the entry is unchanged and VREG
+  was raised instead (Line regulator). At 1.515 V the narrowest pulse at A0 is 578 ps, 92.5 % of the
+  half period (lineunit, ss_hot).
+- **Forward and backward units 2.5 % apart at ss_hot (open).** With VREG at 1.515 V the forward unit
+  is 163.2 ps and the backward unit 159.2 ps at ss_hot (lineunit). At 1.474 V they were 171.6 and
+  169.3 ps (+1.4 %). At tt and ff_cold the mismatch stays within 0.5 %. The backward figure is timed
+  on falling edges of the held line, whose duty moves along the line, so part of the difference may
+  come from the bench and not from the units.
 
 ## Phase detector
 
@@ -421,6 +443,11 @@ schematic unless marked as model figures.
   (code 31) in FINE. The loss in the lines is not traced yet. Their loads differ, because only the rise
   line carries the capture's input gates and ICLK also drives the SUM multiplexer. Neither block is
   changed here.
+- **Forward unit timed on a stray pulse.** HOLD rising at 0.1 ns in the forward run sends a pulse
+  down the line ahead of the launch at 3 ns, and it reaches the far units after the launch (A19 at
+  3.3 ns, A31 at 5.3 ns at ss_hot). Timing A31 against A1 in one step caught that pulse, which gave
+  the 3.1 ps forward unit at tt and 38.4 ps at ss_hot once VREG was raised. The launched edge is now
+  followed in hops of six units, as in the hold run.
 
 
 ## Bench integration
