@@ -171,6 +171,19 @@ schematic unless marked as model figures.
   169.3 ps (+1.4 %). At tt and ff_cold the mismatch stays within 0.5 %. The backward figure is timed
   on falling edges of the held line, whose duty moves along the line, so part of the difference may
   come from the bench and not from the units.
+- **Duty spread of the two lines (open).** With mismatch on the devices of both lines only, 20
+  samples at tt and count 16 put the spacing of the A0R and A0F rises at 50.65 % of the period with a
+  sigma of 1.23 %, so 3 sigma is 3.7 % against the 2 % budget for the two lines. That is 15.4 ps of
+  sigma for the difference, 10.9 ps for each line and 2.6 ps for each of its 17 stages (16 units and
+  the entry). The deck was a study deck: receivers, clock buffers, regulator, launch, capture gates
+  and SUM at nominal, no mismatch outside the lines. The data devices have the largest threshold
+  spread in the unit by the kit's mismatch coefficients (low-Vt n device of 1 um 14.1 mV, p device of
+  2.5 um 9.6 mV, n enable 7.5 mV, p enable 6.2 mV) and set most of each edge's delay, so they are
+  taken to dominate. That ranking is an estimate, not confirmed by runs with one device group
+  switched on at a time. The budget needs the sigma cut by 1.85, which is 3.4 times the gate area on
+  those devices. They hold about two thirds of each line node's capacitance (estimate), so the lines'
+  current would grow about 2.6 times, from 1.10 mA for both lines at count 16 (tt, study deck), far
+  beyond the 0.76 mW left under the power row. No device was resized.
 
 ## Phase detector
 
