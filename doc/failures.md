@@ -19,6 +19,11 @@ schematic unless marked as model figures.
   so 490 pF of thin-oxide NMOS now sits under the MIM plates and brings it to 28 dB at every corner (AC
   analysis of the cell with a 1.5 mA load, schematic). VREG now settles with a time constant of about 20 ns
   at full load and longer at light load, so the vreg bench takes its figures from 380 ns.
+- **Too low for the held line at full count at ss_hot.** Two follower devices settled at 1.473 V
+  under both lines at count 31 (lineunit, ss_hot), just under the level at which the held line keeps
+  the 800 MHz clock (Delay line, below). A third 96 um device lifts VREG at count 31 to 1.515 V at
+  ss_hot, 1.598 V at tt (1.564 V before) and 1.687 V at ff_cold (lineunit). The rejection at 20 MHz
+  falls to 24.1 dB at ss_hot, and supply_ripple reads 25.7 ps there (linebuf, ss_hot).
 
 ## Divider and sequencer
 
@@ -164,6 +169,36 @@ schematic unless marked as model figures.
   restored the levels and the current, but a count load 400 ps after an ICLK rise then left an 83 to
   144 ps pulse at A0 (old line 507 ps, VREG clamp 361 ps), and the cause is not isolated. The VREG
   clamp is kept, since the present capture loads at that phase.
+- **Held line at count 31 lost the clock at ss_hot.** The cause is not a fixed rise and fall
+  imbalance, which cancels over each pair of inverting units, but the amplification of the duty
+  error at the entry. The entry node A31 is driven through three pass stages in series and swings
+  only from 0.15 to 1.29 V. Its high pulse is 650 ps at a VREG of 1.47 V and 610 ps at 1.55 V. At
+  1.47 V the backward units lengthen the high pulse at the odd nodes by 18, 21, 34, 62 and 129 ps
+  over successive hops of six units. The even nodes then no longer reach the rail (A2 peaks at
+  1.39 V), and A0 is high for only 328 ps of the 1250 ps period. At 1.45 V the pulse dies before A8.
+  At 1.55 V the same units shorten it by 128 ps over 30 units, with no growth. These figures come from a study deck with VREG on an ideal source, made only to
+  find the mechanism (ss_hot, schematic). Driving the n2 gate of unit 31 from VDD rather than VREG
+  lengthened the entry pulse to 675 ps and lost the edge before A2, so the entry is unchanged and VREG
+  was raised instead (Line regulator). At 1.515 V the narrowest pulse at A0 is 578 ps, 92.5 % of the
+  half period (lineunit, ss_hot).
+- **Forward and backward units 2.5 % apart at ss_hot (open).** With VREG at 1.515 V the forward unit
+  is 163.2 ps and the backward unit 159.2 ps at ss_hot (lineunit). At 1.474 V they were 171.6 and
+  169.3 ps (+1.4 %). At tt and ff_cold the mismatch stays within 0.5 %. The backward figure is timed
+  on falling edges of the held line, whose duty moves along the line, so part of the difference may
+  come from the bench and not from the units.
+- **Duty spread of the two lines (open).** With mismatch on the devices of both lines only, 20
+  samples at tt and count 16 put the spacing of the A0R and A0F rises at 50.65 % of the period with a
+  sigma of 1.23 %, so 3 sigma is 3.7 % against the 2 % budget for the two lines. That is 15.4 ps of
+  sigma for the difference, 10.9 ps for each line and 2.6 ps for each of its 17 stages (16 units and
+  the entry). The deck was a study deck: receivers, clock buffers, regulator, launch, capture gates
+  and SUM at nominal, no mismatch outside the lines. The data devices have the largest threshold
+  spread in the unit by the kit's mismatch coefficients (low-Vt n device of 1 um 14.1 mV, p device of
+  2.5 um 9.6 mV, n enable 7.5 mV, p enable 6.2 mV) and set most of each edge's delay, so they are
+  taken to dominate. That ranking is an estimate, not confirmed by runs with one device group
+  switched on at a time. The budget needs the sigma cut by 1.85, which is 3.4 times the gate area on
+  those devices. They hold about two thirds of each line node's capacitance (estimate), so the lines'
+  current would grow about 2.6 times, from 1.10 mA for both lines at count 16 (tt, study deck), far
+  beyond the 0.76 mW left under the power row. No device was resized.
 
 ## Phase detector
 
@@ -515,6 +550,11 @@ schematic unless marked as model figures.
   (code 31) in FINE. The loss in the lines is not traced yet. Their loads differ, because only the rise
   line carries the capture's input gates and ICLK also drives the SUM multiplexer. Neither block is
   changed here.
+- **Forward unit timed on a stray pulse.** HOLD rising at 0.1 ns in the forward run sends a pulse
+  down the line ahead of the launch at 3 ns, and it reaches the far units after the launch (A19 at
+  3.3 ns, A31 at 5.3 ns at ss_hot). Timing A31 against A1 in one step caught that pulse, which gave
+  the 3.1 ps forward unit at tt and 38.4 ps at ss_hot once VREG was raised. The launched edge is now
+  followed in hops of six units, as in the hold run.
 
 
 ## Bench integration
