@@ -124,8 +124,9 @@ xout_nd out_n drive VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 p
 * FREEZE
 * The freeze edge is the ICLK rise that closes the window. It passes a copy of the MUX gate into a
 * node loaded like Q, and then the launch core, so the freeze tracks the launch gate for gate.
-* OUT is HOLD for the capture and the launch: high from the HOLD rise until the freeze.
-.subckt freeze ICLK CLOSE HOLD OUT VDD VSS
+* OUT is HOLD for the capture and the launch: high from the HOLD rise until the freeze. The MUX copy's
+* node closes WIN, so the window shuts when the freeze edge reaches the core.
+.subckt freeze ICLK CLOSE HOLD OUT muxq VDD VSS
 
 * MUX COPY
 xmux_na mux_b ICLK mux_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ copy of the SUM's MUX gate
@@ -306,11 +307,11 @@ xclp CLOSE q4b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 
 * WIN LATCH
 * WIN runs from the CLK rise that opens the window to the CLK rise that closes it, a few gates later.
-* set = w and SEL and CLK, reset = CLOSE and CLK, NAND latch cleared in reset. The reset stack keeps
-* a third device, on, so both edges leave the same time after CLK.
-xwsn1 wset_b w wset1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ 3-stack at 2x minimum
-xwsn2 wset1 SEL wset2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
-xwsn3 wset2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+* set = w and SEL and CLK, reset = CLOSE and CLK, NAND latch cleared in reset. The reset stack has a
+* third device, always on, so its delay stays near the set stack's.
+xwsn1 wset_b w wset1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ 3-stack at 4x minimum, the window opens from this edge
+xwsn2 wset1 SEL wset2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.97 ps=1.97
+xwsn3 wset2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94
 xwsp1 wset_b w VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwsp2 wset_b SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwsp3 wset_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -330,14 +331,23 @@ xwrln3 wr2 run VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436
 xwrlp1 winr wrst_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwrlp2 winr winl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwrlp3 winr run VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 5 fF launch input
 xwin1n winlb winl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwin1p winlb winl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwinn WIN winlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwinp WIN winlb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIN GATE
+* WIN = (opening or latched) and not frozen, one gate from both of its triggers. The latch alone is
+* four gates late at each end, so at ss the window shut about 2 units after the run reached zero and
+* a run of -2 units read count 0. The opening now follows wset_b, the closing the freeze twin's MUX
+* copy, which sits one gate before its core as sumq does in the launch.
+xwgn1 WIN wset_b wg1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ 5 fF launch input
+xwgn2 wg1 winlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+xwgn3 WIN frozen VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast close
+xwgp1 wg2 wset_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.4872 pd=7.3 ps=3.65 $ fast opening through the series pair
+xwgp2 wg2 winlb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds WIN once latched, not timed
+xwgp3 WIN frozen wg2 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.9744 pd=3.65 ps=7.3
 
 * FREEZE EDGE
 * HOLD, the rise line's forward mode, rises after SUMHOLD and falls at the freeze
-xfreeze CLK CLOSE SUMHOLD HOLD VDD VSS freeze
+xfreeze CLK CLOSE SUMHOLD HOLD frozen VDD VSS freeze
 
 .ends div

@@ -1,7 +1,7 @@
 * LAUNCH CORE
 * Shared by the launch and by its freeze twin, so both ends of the forward run pass the same gates.
-* LATCH is the FIRED latch output and DRIVE_IN the output driver's input. The launch puts its copies of
-* the SUM and capture gates between them, after the WIN check, and the twin joins them.
+* LATCH is the FIRED latch output and DRIVE_IN the output driver's input. The launch puts its copy of
+* the capture gates between them and the twin joins them.
 .subckt launch_core IN WIN HOLD LATCH DRIVE_IN OUT FIRED VDD VSS
 
 * HOLD BUFFERS
@@ -107,16 +107,15 @@ xent_fp VDD entry VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as
 xent_bn entry VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ backward data drains of unit 0, off
 xent_bp entry VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xent_c entry VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the unit's node plate
-xent_sum VSS entry VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ SUM input, about 3 fF
-
-xcore entry WIN HOLD latched delayed OUT FIRED VDD VSS launch_core
 
 * SUM COPY
-* The hold path sets SUM after A0 and the MUX path does not. Its NAND and driver, into a node loaded
-* like Q, sit behind the latch, so the copy delays the launch without moving the window.
-xsum_na sum_b latched sum_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ copy of the SUM set NAND
+* The hold path sets SUM after A0 and the MUX path does not. The copy's NAND is A0's SUM load, and its
+* driver feeds a node loaded like Q. It sits ahead of the WIN check, so the core sees the launch at a
+* Q-like node as the freeze twin sees the closing ICLK rise at its MUX copy, and the window closes
+* where the run reaches zero.
+xsum_na sum_b entry sum_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ copy of the SUM set NAND
 xsum_nb sum_m VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94
-xsum_pa sum_b latched VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsum_pa sum_b entry VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsum_pb sum_b VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsum_p sumq sum_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copy of the set driver
 xsum_n sumq sum_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ copy of the reset driver, restores the node
@@ -124,12 +123,16 @@ xsumq_c sumq VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ Q route
 xsumq_fn VSS sumq VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ fine input
 xsumq_fp VDD sumq VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xsumq_mp sumq VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ MUX driver drain, off
+xsumq_wn VSS sumq VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches the WIN gate on the twin's MUX copy
+xsumq_wp VDD sumq VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+
+xcore sumq WIN HOLD latched delayed OUT FIRED VDD VSS launch_core
 
 * CAPTURE BUFFER COPY
 * The freeze reaches the forward enables through the capture's two HOLD stages. A quarter-size copy
 * at the same fanout delays the launch alike.
-xcap_n1 cap_b sumq VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hold_b at 1/4
-xcap_p1 cap_b sumq VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcap_n1 cap_b latched VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hold_b at 1/4
+xcap_p1 cap_b latched VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcap_dn VSS cap_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ hold_f gates at 1/4
 xcap_dp VDD cap_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcap_n2 delayed cap_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ FE driver at 1/4
