@@ -307,14 +307,19 @@ xclp CLOSE q4b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 
 * WIN LATCH
 * WIN runs from the CLK rise that opens the window to the CLK rise that closes it, a few gates later.
-* set = w and SEL and CLK, reset = CLOSE and CLK, NAND latch cleared in reset. The reset stack has a
-* third device, always on, so its delay stays near the set stack's.
-xwsn1 wset_b w wset1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ 3-stack at 4x minimum, the window opens from this edge
-xwsn2 wset1 SEL wset2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.97 ps=1.97
-xwsn3 wset2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94
-xwsp1 wset_b w VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwsp2 wset_b SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xwsp3 wset_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* set = w and SEL and CLK, reset = CLOSE and CLK, NAND latch cleared in reset.
+* w and SEL settle half a cycle or more before the opening rise, so they are combined ahead of it and
+* the opening edge crosses a two-high stack only.
+xwan1 warm_b w warm1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum, not timed
+xwan2 warm1 SEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xwap1 warm_b w VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwap2 warm_b SEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwain warm warm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwaip warm warm_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xwsn1 wset_b warm wset1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.3625 pd=5.58 ps=2.79 $ the window opens from this edge
+xwsn2 wset1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+xwsp1 wset_b warm VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ restore only
+xwsp2 wset_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwrn1 wrst_b CLOSE wrst1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 xwrn2 wrst1 VDD wrst2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13 ps=1.13
 xwrn3 wrst2 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
@@ -342,9 +347,9 @@ xwin1p winlb winl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xwgn1 WIN wset_b wg1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ 5 fF launch input
 xwgn2 wg1 winlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 xwgn3 WIN frozen VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast close
-xwgp1 wg2 wset_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.4872 pd=7.3 ps=3.65 $ fast opening through the series pair
+xwgp1 wg2 wset_b VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29 $ fast opening through the series pair
 xwgp2 wg2 winlb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ holds WIN once latched, not timed
-xwgp3 WIN frozen wg2 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.9744 pd=3.65 ps=7.3
+xwgp3 WIN frozen wg2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
 
 * FREEZE EDGE
 * HOLD, the rise line's forward mode, rises after SUMHOLD and falls at the freeze

@@ -124,7 +124,7 @@ xsumq_fn VSS sumq VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1
 xsumq_fp VDD sumq VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xsumq_mp sumq VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ MUX driver drain, off
 xsumq_wn VSS sumq VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ matches the WIN gate on the twin's MUX copy
-xsumq_wp VDD sumq VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xsumq_wp VDD sumq VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 xcore sumq WIN HOLD latched delayed OUT FIRED VDD VSS launch_core
 
