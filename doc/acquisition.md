@@ -38,15 +38,31 @@ N units reads N or N - 1. There is no centring delay in this revision (see Resul
 
 | Cell | Path | Gates |
 |---|---|---|
-| `launch` | FBB to A0 fall | group pass-gate copy into a node loaded like a group clock, entry copy into an A0-like node, WIN check, FIRED latch, SUM copy into a Q-like node, quarter-size copy of the capture's two HOLD stages, output driver into A0 |
+| `launch` | FBB to A0 fall | group pass-gate copy into a node loaded like a group clock, entry copy into an A0-like node, SUM copy into a Q-like node, WIN check, FIRED latch, quarter-size copy of the capture's two HOLD stages, output driver into A0 |
 | `freeze` (in `div`) | ICLK rise R_c to HOLD fall | MUX copy (NAND with CLOSE) into a Q-like node, the same launch core, output driver into HOLD |
 | `capture` | HOLD fall to FE fall | two HOLD stages, FE and FEB drivers, AND chain and count latches |
 
 Both `launch` and `freeze` use the subcircuit `launch_core`, so the WIN check, latch and drivers are
 the same devices on both sides. The netlister takes each cell's subcircuits from its own file, so
 `div.sp` carries an exact copy of the core, and `tests/test_acquisition.tcl` fails if the two differ.
-The SUM and capture copies sit after the latch in the launch, so they delay the launch edge without
-moving the window.
+The core of each side therefore starts at a Q-like node: the launch's at the SUM copy, the freeze's
+at the MUX copy. The run is zero exactly when the two nodes rise together. The capture copy sits after
+the launch's latch, as the capture's own HOLD stages sit after the freeze.
+
+## Window
+
+WIN is one AOI gate in `div`: high from the opening ICLK rise (the armed set NAND, `wset_b`) or while
+the WIN latch is set, and low as soon as the freeze twin's Q-like node (`frozen`) rises. The launch
+core samples WIN when its own Q-like node rises, so an FB edge is accepted when its launch reaches that
+node before the freeze reaches the twin's. Each end of the window is therefore one gate from its
+trigger, and the close sits at a run of zero less one AOI fall. The opening side has the faster gate,
+so the window is somewhat wider than one period and two candidate edges never both miss it. Where
+both fall inside, the first one (the longer run) is taken.
+
+The window used to be the WIN latch's buffered output, four gates after the opening ICLK rise and
+five after the closing one, checked before the SUM copy. At ss_hot it shut about 2 units after the
+run reached zero, and the transistor loop at 533 MHz took an edge whose run was -309 ps and read
+count 0 where the window rule gives 11 (failure notes, acquisition).
 
 ## Sequence
 
