@@ -91,8 +91,10 @@ First review
      - Moderate
      - LINE_R loads its count on an ICLK fall, LINE_F on the next ICLK rise, and FINE on its first
        output fall after LINE_R's load.
-     - Not yet covered: the FINE half is built (code latched on the output fall, ``fine`` bench
-       code-change case); the per-line count registers and the handoff run are pending.
+     - ``handoff`` bench (count 11 to 12 under a running 800 MHz clock, schematic). It fails at every
+       corner: the capture loads both lines at once and FINE takes the code first, so one edge leaves
+       with the new code and the old count (-108 ps at tt, -68 ps at ff_cold, and a lost edge at
+       ss_hot). Per-line count registers are not built (``handoff`` in ``signoff/pending``).
    * - R11
      - Four faults aimed at the loop rerun a 10 to 15 minute deck at three corners.
      - Moderate
@@ -245,12 +247,16 @@ The acquisition scheme that answers R12 to R14 and R18 is described in ``doc/acq
      - RX_R was benched on ideal pulses.
      - Moderate
      - The ``rx`` bench drives RX_R from the replica cell.
-     - ``rx`` bench. RX_R is 5 to 16 ps slower than RX_T on the replica's slower edge; the match of
-       the two edges is open (``rx_edge`` in ``signoff/pending``).
+     - ``rx`` bench. The replica's output stage was sharpened (16 legs behind three pre-driver
+       stages), so its edge into RX_R is 57, 88 and 39 ps against CK's 61 ps, and RX_R lags RX_T by
+       2.6, 5.4 and 0.5 ps at tt, ss_hot and ff_cold (was 10.3, 16.0 and 5.1). ss_hot misses the 3 ps
+       aim (``rx_edge`` in ``signoff/pending``).
    * - R22
      - SUM's set and reset paths differed by a gate, and FINE's bit 0 sat on stage 1 only.
      - Moderate
-     - FINE has equal plates on both stages for every bit. The balanced SUM is not built yet.
+     - FINE has equal plates on both stages for every bit. A SUM with each output edge one gate from
+       its pulse gave 47.5 % at tt but 56.6 % at ss_hot (code 31) in the line bench and was not taken
+       in (``sum_balance``).
      - ``line`` bench duty at codes 0, 16 and 31. ``duty_mismatch`` is not met
        (``signoff/pending``).
    * - R23
@@ -363,8 +369,13 @@ marked).
        level that count draws at ss_hot, so line_reach_ns is taken on a line that can hold its full
        count, while at 1.473 V the held line loses the edge (lineunit, linebuf).
      - Serious
-     - None yet.
-     - ``supply_ripple`` and ``line_full_count`` in ``signoff/pending``.
+     - The held line at full count lost the edge because its entry node's duty error grows along
+       the line below about 1.5 V. A third follower device raises VREG at count 31 to 1.515 V at
+       ss_hot (1.598 V tt, 1.687 V ff_cold), and the narrowest A0 pulse is then 92.5 % of the half
+       period there.
+     - ``linebuf`` (``supply_ripple`` 12.6, 25.7 and 8.6 ps at tt, ss_hot and ff_cold) and
+       ``lineunit`` benches. At the slow and cold crossing the line still loses the edge
+       (``crossings`` in ``signoff/pending``).
    * - V4
      - The model centres by half a forward unit and times FBB with the ICLK buffer, while the cells
        centre by about 0.7 unit and carry t_B - t_B'; at ff_cold they can read counts one apart.
@@ -375,8 +386,9 @@ marked).
      - The divider bench clocks the divider from its own inverter, not from the halved clock buffer
        into the ICLK load, so its margins are no longer pessimistic.
      - Moderate
-     - None yet.
-     - Not covered: ``div_clock`` in ``signoff/pending``.
+     - The div bench now clocks the divider from RX_T and RX_B through the clock buffers into the
+       ICLK load. No figure moved by more than 25 ps (``sel_fall_ps`` at ff_cold).
+     - ``div`` bench at every corner.
    * - V6
      - The centring delays the count load by 57 to 104 ps; the margin to the first ICLK edge at the
        selected entry at ss_hot has not been measured.

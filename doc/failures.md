@@ -315,6 +315,20 @@ schematic unless marked as model figures.
   that load. The number of edges in flight between ICLK and the FINE output (one or two, depending on
   the count and the corner) can be latched at the load from two small counters, one on ICLK and one on
   the FINE output, and FINE then takes the code after that many more output falls.
+- **Window shut late at ss_hot.** WIN came from the window latch through two inverters, four gates
+  after the opening ICLK rise and five after the closing one, and the launch checked it before its SUM
+  copy. At ss_hot the window therefore shut about 2 units after the run reached zero. The loop at
+  533 MHz and ss_hot (preset +300 ps, T_fixed 182 ps above tCK) accepted the FB edge whose run was
+  -309 ps, read count 0 where the window rule gives 11, and locked at count 0 and code 5 with coarse
+  lock at 6 cycles (`PRESET=300 FREQ=533 signoff sim signoff/dll.toml loop --corner ss_hot`, a093802,
+  schematic). The acquisition bench had shown the same at -114 ps. The launch now passes its SUM copy
+  before the WIN check, so its core starts at a Q-like node as the freeze twin's does, and WIN is an
+  AOI gate opened by the armed set NAND and closed by the twin's Q-like node. A first version opened
+  through a three-high NAND and a narrow AOI pull-up, and left a gap at ff_cold and 800 MHz and at tt
+  and 533 MHz, where the acquisition bench's FB (a period plus its 1/48 slip after the last) launched
+  no edge. The arm is now combined ahead of the opening edge and the opening devices are wider, and
+  every one of the 24 acquisitions launches at tt, ss_hot and ff_cold, with the count error between
+  -0.61 and +1.02 units (`signoff sim signoff/dll.toml capture`, schematic, 2026-12-21).
 
 ## Loop bench
 
