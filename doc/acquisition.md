@@ -121,42 +121,31 @@ and the loop's error in units: the held path at the count read (ICLK to Q, plus 
 against the MUX path of the same acquisition (ICLK to Q through the MUX, plus R_c minus the FB edge
 and the FB buffer), wrapped into one period. An error of 0 is the count the open loop needs.
 
-| FB phase against R_c (ps) | Run (units) | Count read | Count needed | Error (units) |
-|---|---|---|---|---|
-| -1153 | 9.53 | 9 | 8.83 | +0.17 |
-| -944 | 7.78 | 7 | 7.02 | -0.02 |
-| -736 | 5.90 | 5 | 5.20 | -0.20 |
-| -528 | 4.03 | 4 | 3.59 | +0.41 |
-| -319 | 2.15 | 2 | 1.72 | +0.28 |
-| -111 | 0.27 | 0 | -0.14 | +0.14 |
+The sweep below is from the window gate's revision (`signoff sim signoff/dll.toml capture --corner C`
+on commit 89840cc, 2026-12-21, schematic). That commit predates the regulator's third follower, the
+faster replica output stage and the capture's load-path fix, none of which is in this bench's timing
+path except VREG. Runs and errors are per acquisition, 800 MHz first, then 533 MHz.
 
-These are schematic figures at tt and 800 MHz (unit 111 ps), from `signoff sim signoff/dll.toml capture
---corner tt` on 2026-12-20. Every phase launched once, and the runs span 0.27 to 9.5 units, so the window
-takes the edge whose run lies within one period. The same bench at the other corners (`--corner ss_hot`
-and `--corner ff_cold`, 2026-12-20, schematic) gave, over the six phases at 800 MHz:
+| Corner, MHz | Unit (ps) | Runs (ps) | Counts read | Counts needed | Error (units) |
+|---|---|---|---|---|---|
+| tt, 800 | 111.5 | 983, 775, 567, 358, 150, 1216 | 9, 7, 5, 3, 1, 11 | 8.06, 6.26, 4.50, 2.61, 0.81, 10.68 | +0.19 to +0.94 |
+| tt, 533 | 109.5 | 1544, 1231, 919, 606, 293, 1882 | 13, 11, 8, 5, 3, 17 | 13.18, 10.40, 8.07, 4.99, 1.98, 17.15 | -0.18 to +1.02 |
+| ss_hot, 800 | 156.3 | 913, 705, 497, 288, 80, 1147 | 5, 4, 3, 1, 0, 7 | 5.46, 4.40, 2.81, 1.61, 0.31, 7.45 | -0.61 to +0.19 |
+| ss_hot, 533 | 154.5 | 1474, 1161, 848, 536, 223, 1823 | 9, 7, 5, 3, 1, 12 | 8.78, 6.94, 5.08, 3.03, 1.05, 12.02 | -0.08 to +0.22 |
+| ff_cold, 800 | 82.3 | 1031, 823, 615, 407, 197, 1258 | 12, 9, 7, 5, 2, 15 | 12.15, 9.56, 6.96, 4.45, 2.10, 15.21 | -0.56 to +0.55 |
+| ff_cold, 533 | 81.7 | 1592, 1279, 967, 655, 342, 19 | 19, 15, 11, 8, 4, 0 | 18.59, 15.01, 11.38, 7.84, 3.98, 0.15 | -0.38 to +0.41 |
 
-| Corner | Unit (ps) | Runs (units) | Error, min to max (units) |
-|---|---|---|---|
-| tt | 111 | 0.27 to 9.53 | -0.20 to +0.41 |
-| ss_hot | 157 | -0.10 to 6.32 | -0.52 to +0.90 |
-| ff_cold | 83 | 0.72 to 13.18 | 0.00 to +1.24 |
-| ss_hot, 533 MHz | 154 | 0.15 to 10.22 | +0.01 to +0.15 |
-| ff_cold, 533 MHz | 82 | 1.21 to 20.3 | +0.09 to +1.45 |
-
-Every phase launched once at every corner. At ss_hot one run of -16 ps was taken (the launch 16 ps
-after the freeze), which reads count 0. The error is not yet within half a unit at ss_hot and ff_cold:
-at ff_cold the freeze sits about 0.6 unit later against the launch than at tt, and at ss_hot the count
-read scatters by about one unit around the run (2.56 units read 3, 3.88 read 3), which points at the
-capture's sampling of the node at the front rather than at the launch and freeze times. The 533 MHz
-half of the tt run stopped with a time step too small on the request source. The request and reset
-nodes now carry their wire plates, and the ss_hot and ff_cold runs then completed their 533 MHz
-sweeps (runs up to 1575 and 1662 ps in the 1876 ps period). The tt sweep at 533 MHz has not been run
-since.
+Every one of the 36 acquisitions launched. Where the phase put the short candidate's run below zero
+(tt, ss_hot and ff_cold at 800 MHz, tt and ss_hot at 533 MHz, sixth acquisition) the window took the
+edge a period earlier, whose run is just under or just over one period. The error stays within
+-0.61 to +1.02 units, which the fine bank spans at every corner. The same bench before the window
+gate (a093802, ss_hot) took a run of -114 ps at 800 MHz and read count 0 there (error +1.15 units),
+and the loop at 533 MHz took a run of -309 ps.
 
 ## Entry copy after the gated line
 
-The figures above predate the merge with the gated line16, whose group pass gate made the hold
-path's entry slower. The entry bench (`benches/entry.sp`, run with `ngspice -b entry.sp` in `benches/`
+The gated line16's group pass gate made the hold path's entry slower, so the launch gained a copy
+of it. The entry bench (`benches/entry.sp`, run with `ngspice -b entry.sp` in `benches/`
 at `.lib tt`, schematic, 2026-12-20) holds both lines at count 0 and compares ICLK to A0 with FBB to
 the launch's entry node, each from its own clock buffer.
 
@@ -166,10 +155,7 @@ the launch's entry node, each from its own clock buffer.
 | with the pass-gate copy | 157.7 | 142.7 | 15.0 | 0.14 |
 
 The copy now matches the hold entry to 15 ps at tt. The rest comes from the rail-tied gates and from
-ICLK's slower edge, which carries both lines' pass gates. The acquisition bench was started three
-times at tt after the change (`signoff sim signoff/dll.toml capture --corner tt`, 2026-12-20) and each
-run was killed for memory (ngspice exit -9) before it printed, so the six-phase sweep has not been
-repeated at any corner, and the centring spread after the merge is not known.
+ICLK's slower edge, which carries both lines' pass gates.
 
 ## Results
 
