@@ -187,6 +187,11 @@ module dll_ctrl #(
   assign code_above = 7'(first_code) - unit_diff;
   assign code_below = 7'(first_code) + unit_diff;
 
+  // slices taken outside always_comb, where Icarus warns on a constant part-select
+  logic [4:0] code_above_low, code_below_low;
+  assign code_above_low = code_above[4:0];
+  assign code_below_low = code_below[4:0];
+
   always_comb begin
     home_count_next = base_count;
     home_code_next  = first_code;
@@ -197,11 +202,11 @@ module dll_ctrl #(
       end
       HOME_ABOVE: if (code_above >= 7'sd0) begin
         home_count_next = base_count + 5'd1;
-        home_code_next  = code_above[4:0];
+        home_code_next  = code_above_low;
       end
       HOME_BELOW: if (code_below <= 7'sd31) begin
         home_count_next = base_count - 5'd1;
-        home_code_next  = code_below[4:0];
+        home_code_next  = code_below_low;
       end
       default: ;
     endcase
