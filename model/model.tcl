@@ -44,10 +44,9 @@ proc model::read_params {path} {
     return $values
 }
 
-# Half a forward unit of centring, so the count read rounds.
+# No centring: the count read truncates, as the cells' does.
 proc model::launch_delay {values} {
-    return [expr {[dict get $values t_entry] + [dict get $values t_sum] - [dict get $values t_mux]
-        - [dict get $values t_u_fwd] / 2}]
+    return [expr {[dict get $values t_entry] + [dict get $values t_sum] - [dict get $values t_mux]}]
 }
 
 # Loop delay at count 0 and fine code 16, the architecture's T_fixed. t_fb holds RX_R.
@@ -77,7 +76,7 @@ proc model::write_params {path values heading} {
     dict for {name note} $notes {
         lappend lines [format ".param %-8s = %.2fp  \$ %s" $name [expr {[dict get $values $name] * 1e12}] $note]
     }
-    lappend lines ".param t_launch = {t_entry + t_sum - t_mux - t_u_fwd/2}"
+    lappend lines ".param t_launch = {t_entry + t_sum - t_mux}"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel

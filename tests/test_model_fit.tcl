@@ -104,7 +104,8 @@ expect_error lock_garbled {model::lock_cycles {{1 0} {2 1e-1Z}} 25e-12} "*not a 
 
 set values [model::read_params [file join $cases model_params.inc]]
 expect params_values {list [dict get $values t_rx] [dict get $values t_ap]} {150e-12 -2e-12} $fs
-expect params_launch {dict get $values t_launch} 42e-12 $fs
+# t_launch = 80 + 60 - 50 ps, no centring
+expect params_launch {dict get $values t_launch} 90e-12 $fs
 # T_fixed = 50 + 80 + 60 + 90 + 160 + 650 ps
 expect params_fixed {model::fixed_delay $values} 1090e-12 $fs
 # With RX_R 10 ps slower than RX_T the replica crosses at 1080 ps, -170 ps at 800 MHz. Counts 4 and

@@ -12,4 +12,4 @@
 .param t_fb     = 650p
 .param t_out    = 330p
 .param t_ap     = -2p
-.param t_launch = {t_entry + t_sum - t_mux - t_u_fwd/2}
+.param t_launch = {t_entry + t_sum - t_mux}

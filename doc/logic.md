@@ -148,7 +148,7 @@ The reset test leaves `early`, `ovf`, `count_t` and `reg_wdata` unknown through 
 
 The bench's loop model (`tb/loop_model.h`) reads `model/params_tt.inc`, `params_ss_hot.inc` and `params_ff_cold.inc` at run time and stops without figures if a name it needs is missing or is not a number. It needs `t_buf`, `t_entry`, `t_sum`, `t_mux`, `t_f0`, `t_lsb`, `t_fb`, `t_ap` and either `t_u` or both `t_u_fwd` and `t_u_bwd`. The meanings are those of `model/loop.cir`. The hold path runs through SUM and not the MUX, and t_fb already holds RX_R, so T_fixed(code) = t_buf + t_entry + t_sum + t_f0 + code·t_lsb + t_fb.
 
-- The launch waits t_launch = t_entry + t_sum − t_mux − t_u_fwd/2 after FBB, so the forward run is (t_u_fwd/2 − T_fixed(code)) modulo tCK, taken from 0 to tCK, and the capture reads floor(run/t_u_fwd), with 32 or more as an overflow. Count 0 therefore covers residuals of −0.5 to +0.5 forward unit.
+- The launch waits t_launch = t_entry + t_sum − t_mux − t_u_fwd/2 after FBB, so the forward run is (t_u_fwd/2 − T_fixed(code)) modulo tCK, taken from 0 to tCK, and the capture reads floor(run/t_u_fwd), with 32 or more as an overflow. Count 0 therefore covers residuals of −0.5 to +0.5 forward unit. The XSPICE model and the cells no longer centre and read the run's whole units. Dropping the half unit here as well made `temperature_walk_tt_800` fail beside the listed miss (a trial on commit a858583), because the cases set their runs for a rounding read, so the bench keeps it until its cases are set again.
 - The held delay is T_fixed(code) + count·t_u_bwd, and its error is that delay wrapped to ±tCK/2. One case adds a centring error to the held delay and not to the forward run.
 - EARLY is high when error + t_ap < 0. It is decided on the codes applied at one tick and sampled at the next.
 - The acquisition follows the `div` cell and the XSPICE model. A request made at one tick closes the window at the ICLK rise R_c five cycles later, and the next tick reads the capture at R_c + 3 cycles plus the ICLK to LCLK delay (4·t_buf, as in the XSPICE model). The MUX passes the ICLK rises R_c − 2 to R_c, and the held line sends its first edge from R_c + 1.

@@ -41,15 +41,15 @@ the window closes at R_c = R_w + 1 cycle.
 From reset with ACQREQ high, q1 takes the fall after the second ICLK rise, R_c is the sixth rise and the
 first read tick the ninth, three cycles after R_c.
 
-The launch flop samples WIN on FBB delayed by t_launch = t_entry + t_sum - t_mux - t_u_fwd/2, and the
-forward run lasts from the launch to the freeze at R_c. The window and the freeze are both taken
-window_delay after their ICLK rise, so only the difference t_launch matters. This is the timing equation
-of the launch and freeze twins, whose entry, SUM and MUX copies cancel the hold path's extra gates. The
-half unit is the centring, so the count read rounds. The cells have no centring delay in this
-revision and truncate, and at tt and ss_hot the fine bank's late first edges on the MUX path shorten
-their run by another 40 to 50 ps, an effect the model does not carry. Without the half unit the model
-from reset at ss_hot locked at neither 533 nor 800 MHz with the parameters of the same run, so it is
-kept until the cells centre. The model times FBB
+The launch flop samples WIN on FBB delayed by t_launch = t_entry + t_sum - t_mux, and the forward run
+lasts from the launch to the freeze at R_c. The window and the freeze are both taken window_delay after
+their ICLK rise, so only the difference t_launch matters. This is the timing equation of the launch and
+freeze twins, whose entry, SUM and MUX copies cancel the hold path's extra gates. There is no centring,
+so the count read truncates as the cells' does. An earlier revision centred by half a forward unit,
+because without it the model from reset at ss_hot locked at neither frequency. With the faster replica
+output stage and the logic's later first SAR step it locks there without (172 and 132 cycles at 533
+and 800 MHz), and at tt the half unit had made the model read one count above the cells (model_dev_ps
+141 in the loop at tt on commit a858583). The model times FBB
 with t_buf, the ICLK buffer, rather than the lighter FB buffer. In the loop runs of commit 01a6832 the
 model's FBB still lands within 12 ps of the transistors', and both read the same count at all three
 corners.
