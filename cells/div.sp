@@ -306,7 +306,8 @@ xcln CLOSE q4b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xclp CLOSE q4b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * WIN LATCH
-* WIN runs from the CLK rise that opens the window to the CLK rise that closes it, a few gates later.
+* The latch holds the window open from the opening CLK rise until the closing one, a few gates late
+* at each end. WIN itself comes from the WIN gate below.
 * set = w and SEL and CLK, reset = CLOSE and CLK, NAND latch cleared in reset.
 * w and SEL settle half a cycle or more before the opening rise, so they are combined ahead of it and
 * the opening edge crosses a two-high stack only.

@@ -416,3 +416,74 @@ marked).
      - Low
      - Accepted: the step is a bench artefact, and the loop shows the step after an acquisition.
      - ``loop`` bench.
+
+Review of the acquisition window gate
+-------------------------------------
+
+The loop at 533 MHz and ss_hot took an FB edge whose run was -309 ps and read count 0 where the window
+rule gives 11 (``doc/failures.md``, acquisition). The window was rebuilt as one AOI gate opened by the
+armed ICLK rise and closed by the freeze twin's Q-like node, with the launch's SUM copy moved ahead of
+its WIN check. A reader new to the change worked cases through it and ran the acquisition and divider
+benches (schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The launch races the window's edges. The FB edge nearest an edge launches late by up to
+       14 ps (tt, 533 MHz, run 1882 ps) with FIRED late by the same amount, and at ff_cold and
+       533 MHz the close already bites at a run of +19 ps. The close is therefore not exactly at a
+       run of zero less one AOI fall.
+     - Moderate
+     - None yet. A margin larger than the set aperture at both ends, or a mutual-exclusion element
+       between the launch's and the twin's Q-like nodes, is proposed.
+     - Not covered: a fine FB sweep over ±60 ps at both window edges (``acquisition_centring`` in
+       ``signoff/pending``).
+   * - W2
+     - Runs just above one period are taken (1257.5 ps at ff_cold and 800 MHz, 1882 ps at tt and
+       533 MHz), where the window rule picks the short edge. These are valid locks on the other k.
+     - Low
+     - Accepted: the window is wider than a period by design, so that two candidates never both miss
+       it. ``doc/acquisition.md`` states it.
+     - ``capture`` bench sweep at three corners and both frequencies.
+   * - W3
+     - The count reads high at tt in the acquisition bench: errors of +0.19 to +0.94 unit at
+       800 MHz and up to +1.02 at 533 MHz, against -0.20 to +0.41 before the change.
+     - Moderate
+     - None yet; most likely W4. The transistor loop at tt reads 9 where the held line needs 9.5.
+     - ``capture`` bench; ``loop`` bench count read against the needed count.
+   * - W4
+     - The reorder moved loads. The launch's A0 copy lost the core input and the SUM-input dummy and
+       carries 1.26 um of gate against A0's 2.1 um plus the launch drains (about 27 % light), and the
+       launch latch drives the capture copy's 4.5 um against the freeze latch's 2.52 um.
+     - Moderate
+     - None yet: copy A0's load onto the entry node and load the launch latch as the freeze's, then
+       rerun ``benches/entry.sp`` and the ``capture`` bench.
+     - Not covered (``acquisition_centring``).
+   * - W5
+     - The WIN gate added about 3 fF of gate on ICLK, and the plate that balances ICLK against ICLKB
+       in ``div`` was not retrimmed.
+     - Low
+     - None yet.
+     - ``rx`` bench ICLK duty; ``line`` bench duty.
+   * - W6
+     - The acquisition note cited a failure note that did not exist yet, its tables predated the
+       change, and the WIN LATCH comment in ``div`` still described the latch as WIN.
+     - Low
+     - The failure note, the sweep table and the comment were brought up to date.
+     - Review of ``doc/acquisition.md`` and ``doc/failures.md``.
+
+Cases worked through with no fault: WIN in reset and between windows (exactly two WIN pulses in
+56 ns of the div bench at ss_hot and ff_cold, under 1 mV through reset); no glitch when the twin's node
+falls at the ICLK fall after the close; the set NAND pulses only at the opening rise; the WIN width at
+the gate is 1389, 1347 and 1326 ps at ss_hot, tt and ff_cold against 1250; every one of the 36
+acquisitions launched exactly once and no negative run was taken; the two copies of the launch core
+are identical. Not reached: a phase with no launch or a metastable FIRED latch (the bench's FB slips
+26 or 39 ps a cycle), the count-load margin to the first held edge, ss_hot on the final sizes, and
+standby.
