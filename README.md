@@ -38,10 +38,8 @@ loads; no block is drawn yet. Each table names the runs behind it. Rows that are
 `signoff/pending` with their reasons, and only a last line of `SIGNOFF PASS` is signed off, so this
 revision is not.
 
-The whole `.ci/run` on a clean clone of commit 9a34bef took 84 minutes and ended `SIGNOFF FAIL`, for one
-item that was not on the pending list: the planted fine-bank fault, which can catch nothing while
-`lock_reset_800` fails at ss_hot. That item is now listed; every other failing item was listed. The
-pending list was changed after that run, and the run was not repeated in this revision.
+The last whole `.ci/run` on a clean clone was of commit a093802, which landed with CI passed. The
+figures below come from the runs named under each table, on the cells of this revision.
 
 ### Loop
 
@@ -52,64 +50,70 @@ described in `doc/acquisition.md`.
 
 | Figure (loop bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Initial error, ps | | +303 | +177 | +331 |
-| Count read / count the held line needs at code 16 | | 9 / 9.7 | 3 / 3.3 | 3 / 2.7 |
-| Coarse lock, cycles | coarse_lock, at most 4 | 4 | 4 | 3 |
-| Lock, cycles | lock_typical (tt) and lock_corners, at most 36 | 27 | 27 | 18 |
-| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | +6.9, -10.6 | -13.6, -15.4 | -9.8, -0.8 |
-| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | 9.9, 22.8 | 12.5, 25.2 | 14.2, 20.4 |
-| Fine codes seen in the TRACK run | own row track_dither_codes, at least 2 | 3 | 3 | 4 |
-| Final count and code | | 9, 25 | 3, 23 | 3, 11 |
-| Analog power, mW | power_analog, at most 10 at tt | 9.24 | 8.25 | 8.87 |
-| DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.1 | +3.1 |
-| Model against transistors, worst cycle, ps | model_agreement, at most 60 | 57.3 | 102.5 (missed) | 16.3 |
+| Initial error, ps | | +317 | +198 | +281 |
+| Count read / count the held line needs at code 16 | | 9 / 9.5 | 3 / 2.8 | 3 / 2.6 |
+| Coarse lock, cycles (from the MUX switch) | coarse_lock, at most 4 | 4 (5.1) | 4 (4.9) | 3 (4.2) |
+| Lock, cycles | lock_typical (tt) and lock_corners, at most 36 | 20 | 19 | 10 |
+| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | +9.3, -8.3 | -4.2, -6.2 | -0.6, +3.8 |
+| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | 27.3, 32.5 | 32.1, 28.8 | 24.9, 12.2 |
+| Fine codes seen in the TRACK run | own row track_dither_codes, at least 2 | 4 | 3 | 3 |
+| Final count and code | | 9, 25 | 3, 21 | 3, 9 |
+| Analog power, mW | power_analog, at most 10 at tt | 9.48 | 8.45 | 9.11 |
+| DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.1 | +3.2 |
+| Model against transistors, worst cycle, ps | model_agreement, at most 60 | 51.5 | 325.9 (missed) | 999 (missed) |
 
-Run: `signoff sim signoff/dll.toml loop --corner tt,ss_hot,ff_cold -j 2` on commit 6c81dbc, 2026-12-21;
-each corner's printed output is in `doc/runs/`. At ss_hot the preset count gives +177 ps where +300
-was asked for, because the blocks' open loops run seven cycles and the fine bank has not settled in
-them there, so the count the blocks predict is 0.3 to 0.6 unit low. The same unsettled bank is the
-most likely cause of the model's 103 ps at ss_hot (`fine_settling` in `signoff/pending`). Both loops
-lock with the replica 10 to 15 ps early, which is RX_R's lag behind RX_T (`rx_edge`).
+Run: `signoff sim signoff/dll.toml loop --corner tt,ss_hot,ff_cold -j 3` on commit 8bcef28, 2026-12-21;
+each corner's printed output is in `doc/runs/`. The model truncates its count read, and the cells now
+read 0.2 to 0.45 unit high at ss_hot and ff_cold, so the two take different counts there
+(`acquisition_centring`, review findings W3 and W4). Two more transistor runs lock, both on commit
+a858583 and recorded in `doc/runs/`: the loop at 533 MHz and ss_hot from +300 ps (count 11 read where
+11.3 is needed, coarse lock 4 cycles, lock 27 cycles, static error -9.6 ps) and an acquisition started
+from lock at ss_hot (`PRESET=0`, count 3, lock 19 cycles).
 
 ### Blocks and model
 
 | Figure (blocks stage of the loop bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Unit delay, ps | unit_delay, at most 110, stretch | 109.4 | 140.3 (missed) | 79.5 |
+| Unit delay, ps | unit_delay, at most 110, stretch | 106.4 | 137.5 (missed) | 78.4 |
 | Fine range, ps | fine_range, at least 143, stretch | 299.6 | 416.2 | 188.7 |
-| Replica delay, ns | replica_delay, at most 1.0 | 0.682 | 0.968 | 0.485 |
-| Line reach, ns | line_reach, at least 1.875 | 4.25 | 5.40 | 3.09 |
-| VREG at the operating count, V (unloaded) | | 1.644 (1.769) | 1.635 (1.698) | 1.749 (1.826) |
-| Model lock from reset at 533 / 800 MHz, cycles | lock_reset_533, lock_reset_800, at most 400 | 123 / 124 | 124 / 499 (missed) | 123 / 123 |
+| Replica delay, ns | replica_delay, at most 1.0 | 0.698 | 0.993 | 0.501 |
+| Line reach, ns | line_reach, at least 1.875 | 4.19 | 5.32 | 3.07 |
+| VREG at the operating count, V (unloaded) | | 1.667 (1.777) | 1.654 (1.702) | 1.764 (1.835) |
+| Model lock from reset at 533 / 800 MHz, cycles | lock_reset_533, lock_reset_800, at most 400 | 131 / 132 | 172 / 132 | 131 / 131 |
 
-The model's locks from reset are model figures, from the blocks benches of the CI run of commit 9a34bef
-on a clean clone; the other figures of this table come from the blocks stage of the loop run above, and
-the CI run gave the same. At ss_hot and 800 MHz the model settles dithering between -15 and -28 ps, so the
-lower code falls just outside the 25 ps lock window: RX_R lags RX_T by 16 ps there and a fine step is
-13 ps (`rx_edge`).
+The figures come from the blocks stage of the loop run above (commit 8bcef28). The model's locks from
+reset are model figures, from `tclsh model/run.tcl` with the parameters that the same run fitted. The
+replica delay at ss_hot is 7 ps inside its limit, after the replica's output stage was sharpened to
+bring RX_R within a few ps of RX_T.
 
 ### Line, supply, detector and fine bank
 
 | Figure (bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.7 (missed) | 46.5 | 48.4 |
-| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 10.9 | no edge (missed) | 7.8 |
+| DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.7 (missed) | 41.1 (missed) | 48.5 |
+| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 12.6 | 25.7 | 8.6 |
 | Detector offset, ps (det) | own row det_offset, within ±5 | +0.04 | -0.16 | +0.03 |
 | Wrong decisions (det) | own row det_decisions, 0 | 0 | 0 | 0 |
 | Code change without a glitch (fine) | own row fine_glitch_free, 1 | 1 | 0 (missed) | 1 |
 | Standby current, uA (standby) | standby, at most 50, stretch | 89.8 (missed) | 42.9 | 194.7 (missed) |
 
-All figures in this table are from the CI run of commit 9a34bef on a clean clone (`.ci/run`,
-2026-12-21). At ss_hot the held line at count 31 loses the 800 MHz clock at the level its own current
-gives (1.473 V), so linebuf times no edge (`line_full_count`). The 3 sigma band of the line bench's 20
-mismatch samples at tt runs from 40.0 to 52.0 % (duty_mismatch, not met).
+The duty and supply figures are from `signoff sim signoff/dll.toml line --samples 0` and `linebuf`
+on this revision's cells (commit a858583, and the linebuf at ss_hot on the regulator change, all
+2026-12-21). The detector and fine bank figures are from the CI run of commit 9a34bef, whose cells in
+those benches are unchanged, and the standby figures from the same run, before the regulator's third
+follower, the replica's new output stage and the window gate. At ss_hot the duty at code 31 loses 6 % in the fine bank, whose
+banked nodes do not settle there (`fine_settling`). The 3 sigma band of the line bench's 20 mismatch
+samples at tt ran from 40.0 to 52.0 % in that CI run (duty_mismatch, not met); with the mismatch in the
+lines alone the duty spreads by 3.7 % at 3 sigma against the architecture's 2 %.
 
 ### Logic
 
 The logic bench (Verilator, `logic_bench`) runs 74 cases around its loop model with the fitted
-parameters of `model/params_*.inc` and fails 8, every one listed in `tests/misses` with its cause
-(`doc/logic.md`). The Icarus reset test (`logic_reset`) finds no unknown output, and the re-acquisition
-test (`reacquire`) no failure. These are from `tclsh tests/run_tests.tcl` on aa8ff0e.
+parameters of `model/params_*.inc` and fails 1, `temperature_walk_ff_cold_800`, listed in `tests/misses`
+with its cause: the case checks the error on the tick its drift stops, where TRACK lags a ramp of
+0.81 ps a tick by one LSB plus 0.2 ps (`doc/logic.md`). The Icarus reset test (`logic_reset`) finds no
+unknown output, and the re-acquisition test (`reacquire`) no failure. These are from
+`tclsh tests/run_tests.tcl` on commit 8bcef28 (2026-12-21).
 
 ## Planted faults
 
@@ -120,7 +124,7 @@ drawn line16.
 
 | Fault | Slip | Row that catches it | With the fault |
 |---|---|---|---|
-| `calibrate_accepts_small_unit` | CALIBRATE checks only the upper limit of the unit in codes | `logic_bench` | 11 failed cases, with `bank_unit_2_codes` at all three corners (8 listed misses without the fault) |
+| `calibrate_accepts_small_unit` | CALIBRATE checks only the upper limit of the unit in codes | `logic_bench` | 4 failed cases: `bank_unit_2_codes` at all three corners and the listed miss (1 listed miss without the fault, 2026-12-21) |
 | `fine_stages_wide` | fine-bank stage 1 and stage 2 drawn four times as wide | `lock_reset_800` | LSB 2.51 ps (tt) and 3.95 ps (ss_hot), against 13.03 ps without the fault at ss_hot; the model does not lock from reset at 800 MHz (999 cycles, 122 without the fault at ss_hot) |
 | `det_fb_pmos_narrow` | the PMOS of the second FB inverter in the detector drawn at the NMOS width | `det_offset` | EARLY never asserted over the ±16 ps search, so `det_offset_ps` is 491.5 and 16 of 32 decisions are wrong (tt and ff_cold) |
 
@@ -131,10 +135,10 @@ The figures are from the schematic, run on patched and clean copies on 2026-12-2
 run at ff_cold, and the detector fault not at ss_hot, where the det bench passed its 20 minutes on a
 loaded machine.
 
-The logic fault can't be judged yet, because `logic_bench` fails without it too, and the fine-bank
-fault neither, because `lock_reset_800` fails at ss_hot without it (the CI run of 9a34bef). Both stand
-in `signoff/pending` until their rows pass. `signoff run signoff/dll.toml --only faults` was not run whole,
-because it first reruns every row of the specification at every corner on a clean copy.
+The logic fault can't be judged yet, because `logic_bench` fails without it too (one listed miss), and
+it stands in `signoff/pending` until that row passes. The fine-bank fault is judged again now that the
+model locks from reset at every corner without it. `signoff run signoff/dll.toml --only faults` was not
+run whole, because it first reruns every row of the specification at every corner on a clean copy.
 
 ## Set-up and use
 
