@@ -159,27 +159,30 @@ ICLK's slower edge, which carries both lines' pass gates.
 
 ## Results
 
-Acquisition timing at 800 MHz from the first acquisition of the closed loop (40 cycles from a preset
-count chosen for +300 ps), with VREG at the operating level. Times are from the start of the run. The
-count needed is the one the held line shows at fine code 16 just after the acquisition; the blocks'
-open loops predict it 0.2 to 0.5 unit lower at tt and ss_hot, because the fine bank has not settled in
-their seven cycles. All figures are from the schematic, from `signoff sim signoff/dll.toml loop
---corner tt,ss_hot,ff_cold -j 2` on commit 6c81dbc (2026-12-21), whose printed output is in `doc/runs/`.
+Acquisition timing from the first acquisition of the closed loop (40 cycles from a preset count chosen
+for +300 ps, or from lock), with VREG at the operating level. Times are from the start of the run. The
+count needed is the one the held line shows at fine code 16 just after the acquisition. All figures are
+from the schematic. The 800 MHz rows are from `signoff sim signoff/dll.toml loop --corner
+tt,ss_hot,ff_cold -j 3` on commit 8bcef28, the other two from `PRESET=300 FREQ=533` and `PRESET=0` runs of
+the same bench at ss_hot on commit a858583, whose cells are the same (2026-12-21). The printed output of
+every run is in `doc/runs/`.
 
-| Corner | FB edge at FBB (ns) | A0 launch (ns) | Freeze (ns) | Count read | Count needed | Coarse lock (cycles) | Lock (cycles) | Final code |
+| Corner | FB edge at FBB (ns) | A0 launch (ns) | Freeze (ns) | Count read | Count needed | Coarse lock (cycles) | Lock (cycles) | Final count, code |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.760 | 12.414 | 13.470 | 9 | 9.7 | 4 | 27 | 25 |
-| ss_hot | 12.392 | 13.262 | 13.738 | 3 | 3.3 | 4 | 27 | 23 |
-| ff_cold | 12.579 | 13.039 | 13.280 | 3 | 2.7 | 3 | 18 | 11 |
-| ss_hot, 533 MHz | not run | | | | | | | |
+| tt | 11.778 | 12.459 | 13.507 | 9 | 9.5 | 4 | 20 | 9, 25 |
+| ss_hot | 12.418 | 13.342 | 13.782 | 3 | 2.8 | 4 | 19 | 3, 21 |
+| ff_cold | 12.597 | 13.103 | 13.312 | 3 | 2.6 | 3 | 10 | 3, 9 |
+| ss_hot, 533 MHz | 17.426 | 18.353 | 20.043 | 11 | 11.3 | 4 | 27 | 11, 21 |
+| ss_hot, from lock | 12.418 | 13.342 | 13.782 | 3 | 2.8 | 4 | 19 | 3, 21 |
 
-The count read truncates: a run of N units and a fraction reads N, and the fine bank takes the
-fraction. At tt and ss_hot the run is also 40 to 50 ps short, because the fine bank's nodes do not
-finish their swing within a half period there, so the first MUX-path edges after the switch leave the
-bank late. A fixed centring delay of about 0.7 unit in the freeze was tried and read one high at tt
-(11 for 9.7, final code 1) and coarse lock took 6 cycles, so it was removed (`doc/attempts/`). The
-centring waits on the fine bank's settling (`fine_settling` and `acquisition_centring` in
-`signoff/pending`).
+At tt the count read truncates (9 for 9.5), while at ss_hot and ff_cold it reads above the run's whole
+units (3 for 2.8 and 2.6), so the cells now centre by 0.2 to 0.45 unit there and not at tt. The window
+gate moved loads on the launch's A0 copy and latch (review findings W3 and W4), which is the likely
+cause; until they are mended the model, which truncates, reads a count below the cells' at ss_hot and
+ff_cold (`model_agreement`). A fixed centring delay of about 0.7 unit in the freeze was tried in an
+earlier revision and read one high at tt, so it was removed (`doc/attempts/`).
 
-The loop runs at ss_hot and 533 MHz and from lock (`PRESET=0`) were not run in this revision, and the
-six-phase acquisition bench has not been repeated on the merged cells.
+Before the window gate the loop at 533 MHz and ss_hot took an edge whose run was -309 ps and locked at
+count 0 and code 5, with coarse lock at 6 cycles. It now reads 11 and locks within 27 cycles. The run
+from lock at ss_hot starts at -67 ps from the preset count and acquires the same count as the run from
++300 ps.
