@@ -38,8 +38,23 @@ loads; no block is drawn yet. Each table names the runs behind it. Rows that are
 `signoff/pending` with their reasons, and only a last line of `SIGNOFF PASS` is signed off, so this
 revision is not.
 
-The last whole `.ci/run` on a clean clone was of commit a093802, which landed with CI passed. The
-figures below come from the runs named under each table, on the cells of this revision.
+The whole `.ci/run` on a clean clone of commit b7b5e73 (empty HOME, 2026-12-21) took 80 minutes and
+ended `SIGNOFF OPEN`: every failing item is on the pending list. The planted fine-bank and detector
+faults were caught, and the project's own tests gave 245 passed and 1 failed, the listed miss. The
+figures below come from the runs named under each table; the CI run gave the same figures for every
+row that the loop and blocks benches print.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop (blocks included), s | 1006 | 818 | 1030 |
+| blocks, s | 435 | 428 | 449 |
+| linebuf, s | 448 | 422 | 556 |
+| det, s | 380 | 348 | 332 |
+| line, s (20 mismatch samples: 316 for the longest) | 325 | 284 | 357 |
+| fine, s | 298 | 293 | 324 |
+| standby, s | 108 | 162 | 217 |
+
+Wall times of that CI run, with benches running side by side.
 
 ### Loop
 
@@ -91,20 +106,17 @@ bring RX_R within a few ps of RX_T.
 | Figure (bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.7 (missed) | 41.1 (missed) | 48.5 |
-| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 12.6 | 25.7 | 8.6 |
+| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 12.5 | 25.7 | 8.6 |
 | Detector offset, ps (det) | own row det_offset, within ±5 | +0.04 | -0.16 | +0.03 |
 | Wrong decisions (det) | own row det_decisions, 0 | 0 | 0 | 0 |
 | Code change without a glitch (fine) | own row fine_glitch_free, 1 | 1 | 0 (missed) | 1 |
-| Standby current, uA (standby) | standby, at most 50, stretch | 89.8 (missed) | 42.9 | 194.7 (missed) |
+| Standby current, uA (standby) | standby, at most 50, stretch | 80.6 (missed) | 43.0 | 199.2 (missed) |
 
-The duty and supply figures are from `signoff sim signoff/dll.toml line --samples 0` and `linebuf`
-on this revision's cells (commit a858583, and the linebuf at ss_hot on the regulator change, all
-2026-12-21). The detector and fine bank figures are from the CI run of commit 9a34bef, whose cells in
-those benches are unchanged, and the standby figures from the same run, before the regulator's third
-follower, the replica's new output stage and the window gate. At ss_hot the duty at code 31 loses 6 % in the fine bank, whose
-banked nodes do not settle there (`fine_settling`). The 3 sigma band of the line bench's 20 mismatch
-samples at tt ran from 40.0 to 52.0 % in that CI run (duty_mismatch, not met); with the mismatch in the
-lines alone the duty spreads by 3.7 % at 3 sigma against the architecture's 2 %.
+All figures in this table are from the CI run of commit b7b5e73 on a clean clone. At ss_hot the duty
+at code 31 loses 6 % in the fine bank, whose banked nodes do not settle there (`fine_settling`); codes
+0 and 16 give 47.5 and 47.3 %. The 3 sigma band of the line bench's 20 mismatch samples at tt runs from
+41.3 to 50.6 % (duty_mismatch, not met); with the mismatch in the lines alone the duty spreads by 3.7 %
+at 3 sigma against the architecture's 2 % (study deck, `doc/failures.md`).
 
 ### Logic
 
