@@ -148,8 +148,8 @@ run at ff_cold, and the detector fault not at ss_hot, where the det bench passed
 loaded machine.
 
 The logic fault can't be judged yet, because `logic_bench` fails without it too (one listed miss), and
-it stands in `signoff/pending` until that row passes. The fine-bank fault is judged again now that the
-model locks from reset at every corner without it. `signoff run signoff/dll.toml --only faults` was not
+it stands in `signoff/pending` until that row passes. The fine-bank and detector faults were caught in
+the CI run of b7b5e73, where the clean model locks from reset at every corner. `signoff run signoff/dll.toml --only faults` was not
 run whole, because it first reruns every row of the specification at every corner on a clean copy.
 
 ## Set-up and use
