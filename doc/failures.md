@@ -118,13 +118,19 @@ schematic unless marked as model figures.
   worst differences are -14.0, +171.2 and -47.7 ps at tt, ss_hot and ff_cold. The comparison is expected
   to pass only once the redesigned acquisition lands.
 
-- **Lock from reset missed at ss_hot and 800 MHz** (open, model figure). With the parameters that the
+- **Lock from reset missed at ss_hot and 800 MHz** (model figure). With the parameters that the
   loop benches of 6c81dbc fitted (lighter receivers, VREG at the operating level), the model from reset
   settles dithering between -15 and -28 ps and never stays inside the 25 ps window, so
   `lock_reset_800` reads 499 cycles at ss_hot (122 in the previous revision; the CI run of 9a34bef gave
   the same). RX_R lags RX_T by 16 ps there and a fine step is 13 ps, so whether the lower code falls
   outside the window depends on where the code grid lands. Dropping the model's half unit of centring
-  made 533 MHz miss too. The fix is the RX_R edge match (`rx_edge` in `signoff/pending`).
+  made 533 MHz miss too. The replica's sharper output stage brought RX_R within 5.4 ps of RX_T at
+  ss_hot, and the model then locks from reset in 132 cycles there (CI run of b7b5e73).
+- **Model read one count above the cells at tt.** With half a forward unit of centring the model read
+  10 where the cells read 9 (needed 9.5), and model_dev_ps was 141 at tt (loop on commit a858583).
+  The model no longer centres, and tt gives 51.5 ps. At ss_hot and ff_cold the cells now read 0.2 to
+  0.45 unit above the run's whole units after the window gate, so the two read different counts there
+  (326 and 999 ps, open, `acquisition_centring`).
 
 ## Blocks bench
 
@@ -394,6 +400,11 @@ schematic unless marked as model figures.
 
 ## Control logic
 
+- **Icarus warning stopped every loop bench.** A constant part-select inside `always_comb`
+  (`code_above[4:0]`) made Icarus print "sorry: constant selects ... not fully supported" on stderr, and
+  the loop bench's Tcl `exec` of iverilog takes any stderr output as a failure, so the loop stopped after
+  its blocks stage at every corner (found on commit e3e3424, 2026-12-21). The slices are now continuous
+  assignments outside the block, and iverilog builds the three start modes silently.
 - **Two asynchronous controls on one flop.** The first standby flop had an asynchronous reset and an
   asynchronous set from STBY, and Yosys (read_slang) stopped with "multiple asynchronous loads unsupported".
   The `awake` flop is now cleared by STBY or reset alone, and a `booted` flop keeps a reset from reading as a
