@@ -91,8 +91,12 @@ own-tests:
 	@mkdir -p build
 	tclsh tests/run_tests.tcl | tee build/own_tests.log
 
+# Every ngspice run of the benches takes one of the machine-wide slots in scripts/spice.tcl (one a
+# core), which bounds CPU and memory, so signoff may start more bench runs than there are cores. The
+# three planted faults share the same cores, three each.
+SIGNOFF_JOBS ?= 10
 signoff: rtl
-	signoff run $(CONFIG) -j 4
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 test: setup rtl own-tests signoff
 

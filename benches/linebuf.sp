@@ -1,19 +1,7 @@
-lemur-strobe line-and-buffer bench: CK-to-DLLCLKT delay under 50 mV, 20 MHz ripple on VDDL, full count, 800 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.include ../cells/rx.sp
-.include ../cells/clkbuf.sp
-.include ../cells/det.sp
-.include ../cells/vreg.sp
-.include ../cells/unit.sp
-.include ../cells/line16.sp
-.include ../cells/line.sp
-.include ../cells/launch.sp
-.include ../cells/sum.sp
-.include ../cells/fine.sp
-.include ../cells/split.sp
-.include ../cells/outbuf.sp
-.include ../cells/replica.sp
+Linebuf: CK-to-DLLCLKT delay under 50 mV, 20 MHz ripple on VDDL, full count, 800 MHz, @CORNER@
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/cells/line.sp"
 
 .options method=trap klu
 .param tck=1.25n t_ck0=200p

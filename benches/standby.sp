@@ -1,21 +1,7 @@
-lemur-strobe standby bench: supply current of the analog blocks with PD asserted, clocks stopped, codes held
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.include ../cells/rx.sp
-.include ../cells/clkbuf.sp
-.include ../cells/det.sp
-.include ../cells/div.sp
-.include ../cells/vreg.sp
-.include ../cells/unit.sp
-.include ../cells/line16.sp
-.include ../cells/line.sp
-.include ../cells/capture.sp
-.include ../cells/launch.sp
-.include ../cells/sum.sp
-.include ../cells/fine.sp
-.include ../cells/split.sp
-.include ../cells/outbuf.sp
-.include ../cells/replica.sp
+Standby: supply current of the analog blocks with PD asserted, clocks stopped, codes held, @CORNER@
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/cells/line.sp"
 
 .options klu
 

@@ -8,6 +8,7 @@ missing=()
 command -v tclsh >/dev/null || missing+=(tcl)
 command -v make >/dev/null || missing+=(make)
 command -v patch >/dev/null || missing+=(patch)
+command -v python3 >/dev/null || missing+=(python3)
 if ((${#missing[@]})); then
   sudo_cmd=""
   [ "$(id -u)" = 0 ] || sudo_cmd="sudo"

@@ -6,9 +6,13 @@ namespace eval spice {
     variable header ""
     variable netlist ""
     variable root [pwd]
-    # Decks one bench runs at once. A deck with both lines takes about 1.4 GB, and signoff runs
-    # several benches side by side, so more than this fills the machine's memory.
-    variable parallel 4
+    # Decks one bench runs at once.
+    variable parallel 6
+    # Machine-wide ngspice slots, one a core unless LEMUR_NGSPICE_SLOTS says otherwise. A deck with
+    # both lines holds about 1.4 GB and a whole loop 2.1 GB, and signoff runs many benches side by
+    # side, so every deck takes a slot before it starts.
+    variable slot_folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        lemur-strobe-ngspice-slots]
 }
 
 proc spice::setup {} {
@@ -92,8 +96,66 @@ proc spice::start {name template fields} {
     set done [file join $folder $name.status]
     file delete -force $done
     set log [file join $folder $name.log]
-    exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1; echo \$? > '$done'" &
+    set slot [Acquire]
+    set process [exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1; echo \$? > '$done'; rm -f '$slot'" &]
+    set handle [open $slot a]
+    puts $handle $process
+    close $handle
     dict set started $name [clock milliseconds]
+}
+
+# SLOTS
+
+# nproc is asked without the OMP_NUM_THREADS=1 that signoff sets for its tools, which it would follow.
+proc spice::Slots {} {
+    if {[info exists ::env(LEMUR_NGSPICE_SLOTS)]} {
+        set count $::env(LEMUR_NGSPICE_SLOTS)
+    } elseif {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]} {
+        error "spice: nproc failed and LEMUR_NGSPICE_SLOTS is not set"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "spice: the slot count must be a whole number of at least 1, not $count"
+    }
+    return $count
+}
+
+# Takes a free slot file and returns its path. The file holds this process's id and then the deck's
+# shell, which deletes it when ngspice ends.
+proc spice::Acquire {} {
+    variable slot_folder
+    file mkdir $slot_folder
+    set count [Slots]
+    while 1 {
+        for {set index 0} {$index < $count} {incr index} {
+            set path [file join $slot_folder slot$index]
+            if {![catch {open $path {WRONLY CREAT EXCL}} handle]} {
+                puts $handle [pid]
+                close $handle
+                return $path
+            }
+            Reclaim $path
+        }
+        after 500
+    }
+}
+
+# A slot whose processes have all ended was left by a bench that was killed, and is freed. A file
+# only just made may not have its ids yet.
+proc spice::Reclaim {path} {
+    if {[catch {file mtime $path} made] || [clock seconds] - $made < 10} {
+        return
+    }
+    if {[catch {open $path} handle]} {
+        return
+    }
+    set ids [read $handle]
+    close $handle
+    foreach id $ids {
+        if {[file exists /proc/$id]} {
+            return
+        }
+    }
+    file delete -force $path
 }
 
 proc spice::Running {} {
@@ -131,7 +193,21 @@ proc spice::finish {name} {
     if {$status ne "0"} {
         error "spice: $name: ngspice exited with $status, see $log"
     }
-    foreach pattern {{(?n)^Error[: ].*$} {(?n)^.*simulation\(s\) aborted.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^\s*\.meas.*failed!?\s*$}} {
+    # An error line, an aborted or cut run, an unknown command, an ignored card, a missing file or a
+    # failed measure makes the log worthless.
+    set patterns {
+        {(?n)^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=).*$}
+        {(?n)^.*simulation\(s\) aborted.*$}
+        {(?n)^.*interrupted due to error.*$}
+        {(?n)^.*[Tt]imestep too small.*$}
+        {(?n)^.*no such command.*$}
+        {(?n)^.*is not a valid .* line, ignored.*$}
+        {(?n)^\s*Undefined parameter.*$}
+        {(?n)^.*Unable to open.*$}
+        {(?n)^\s*Too (few|many) parameters for subcircuit.*$}
+        {(?n)^\s*\.?meas(ure)?\s.*failed!?\s*$}
+    }
+    foreach pattern $patterns {
         if {[regexp $pattern $text line]} {
             error "spice: $name: [string trim $line] (see $log)"
         }

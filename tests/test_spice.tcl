@@ -52,6 +52,13 @@ foreach {template fields} {
     blocks_forward.sp {HEADER h NETLIST n ROOT r CORNER tt VREG 1.64}
     blocks_open_loop.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 COUNT 4 NAME path4 VREG 1.64}
     blocks_fine.sp {HEADER h NETLIST n CORNER tt TCK 1.25e-09}
+    det_search.sp {HEADER h NETLIST n ROOT r CORNER tt}
+    det_alternating.sp {HEADER h NETLIST n ROOT r CORNER tt}
+    fine_static.sp {HEADER h NETLIST n ROOT r CORNER tt}
+    fine_steps.sp {HEADER h NETLIST n ROOT r CORNER tt}
+    line.sp {HEADER h NETLIST n ROOT r CORNER tt}
+    linebuf.sp {HEADER h NETLIST n ROOT r CORNER tt}
+    standby.sp {HEADER h NETLIST n ROOT r CORNER tt}
     loop.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 PREROLL 5 CYCLES 40 COUNT 3 VREG 1.69
         NAME dither LOGIC dither_ctrl.vvp}
 } {
@@ -69,6 +76,74 @@ expect value_known {spice::value $log unit} 3.0
 expect value_spaced_name {spice::value $log "Transient timepoints"} 91234.0
 expect_error value_absent {spice::value $log fired} "*no figure fired*"
 expect_error value_garbled {spice::value $log bad} "*\"nan\" is not a finite number"
+
+# LOG CHECKS
+# A finished deck is read from its status and log files, as spice::start leaves them.
+set spice::folder [file join [pwd] build tests spice_logs]
+file delete -force $spice::folder
+file mkdir $spice::folder
+proc finished {name status text} {
+    foreach {extension content} [list status $status log $text] {
+        set handle [open [file join $spice::folder $name.$extension] w]
+        puts -nonewline $handle $content
+        close $handle
+    }
+    dict set spice::started $name [clock milliseconds]
+    return [lindex [spice::finish $name] 0]
+}
+expect finish_clean {finished clean 0 "duty_pct = 4.8e+01\nngspice-45 done\n"} "duty_pct = 4.8e+01\nngspice-45 done\n"
+expect finish_figure_named_error {finished figure 0 "Error = 0\n"} "Error = 0\n"
+expect_error finish_status {finished status 1 "duty_pct = 48\n"} "*exited with 1*"
+foreach {case line} {
+    error_line "Error: no such vector early9"
+    aborted "tran simulation(s) aborted"
+    interrupted "run simulation interrupted due to error!"
+    timestep "doAnalyses: TRAN:  Timestep too small; time = 1e-09"
+    command "foo_command: no such command available in ngspice"
+    ignored "Warning: vx is not a valid v line, ignored"
+    parameter "Undefined parameter \[skew\]"
+    missing_file "Unable to open input file det_channels.inc"
+    ports "Too few parameters for subcircuit type \"det\" (instance: xdet)"
+    measure "meas tran early_time when v(early2)=0.9 cross=1 failed!"
+    dot_measure ".meas tran r1 when v(dllclkt)=0.9 rise=1 failed!"
+} {
+    expect_error finish_$case {finished $case 0 "x = 1\n$line\nngspice-45 done\n"} "spice: $case:*"
+}
+
+# SLOTS
+set spice::slot_folder [file join [pwd] build tests spice_slots]
+file delete -force $spice::slot_folder
+set env(LEMUR_NGSPICE_SLOTS) 2
+expect slots_from_environment {spice::Slots} 2
+set first [spice::Acquire]
+set second [spice::Acquire]
+expect slots_distinct {list [file tail $first] [file tail $second]} {slot0 slot1}
+expect slot_holds_id {string trim [exec cat $first]} [pid]
+
+# slot0 now looks left behind by a killed bench: an id that has ended and an old file. A third
+# take must free it and get it.
+set handle [open $first w]
+puts $handle 2147483
+close $handle
+file mtime $first [expr {[clock seconds] - 60}]
+expect slot_reclaimed {file tail [spice::Acquire]} slot0
+
+# A slot whose holder lives is never freed, however old.
+file mtime $second [expr {[clock seconds] - 60}]
+spice::Reclaim $second
+expect slot_kept {file exists $second} 1
+
+unset env(LEMUR_NGSPICE_SLOTS)
+set cores [spice::Slots]
+set env(OMP_NUM_THREADS) 1
+expect slots_ignore_omp {spice::Slots} $cores
+unset env(OMP_NUM_THREADS)
+set env(LEMUR_NGSPICE_SLOTS) 0
+expect_error slots_zero {spice::Slots} "*at least 1*"
+set env(LEMUR_NGSPICE_SLOTS) eight
+expect_error slots_garbled {spice::Slots} "*whole number*"
+unset env(LEMUR_NGSPICE_SLOTS)
+file delete -force $spice::slot_folder
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

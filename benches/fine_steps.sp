@@ -1,81 +1,23 @@
-fine delay bank: delay against code, linearity, supply current and code changes under a running clock
+Fine: code changes under a running clock and supply current, @CORNER@
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@ROOT@/benches/fine_drive.inc"
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.include ../cells/fine.sp
-
-.param tck=1.25n
-.param edge=80p
-.param start=4.8n
-.param tol=10p ; allowed beyond the old and new edges, as in the loop handoff case
-
-* SUPPLIES
-vdd vdd 0 {vdd}
-vbank vbank 0 {vdd}
-vmeter vmeter 0 {vdd}
-
-* CLOCK
-* The source and two kit inverters stand in for the pulse path ahead of SUM.
-vclock clock_source 0 pulse(0 {vdd} 0.3n {edge} {edge} {tck/2-edge} {tck})
-rclock clock_source clock_pad 40
-xpre1_n pre1 clock_pad 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre1_p pre1 clock_pad vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpre2_n pre2 pre1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpre2_p pre2 pre1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* SUM-LIKE OUTPUT STAGE
-* Same drive as the SUM output (2.5 um PMOS, 1.4 um NMOS) and the same route estimate.
-.subckt sum_driver in out vdd
-xn out in 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xwire out 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-.ends
-
-* SPLIT INPUT
-* About 5 fF of gate, with its own output loaded so that the Miller charge is real.
-.subckt split_load in vdd
-xn out in 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xnext out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-.ends
-
-* STATIC CODES
-xdrive0 pre2 in0 vdd sum_driver
-xfine0 in0 out0 0 0 0 0 0 vbank 0 fine
-xload0 out0 vdd split_load
-xdrive1 pre2 in1 vdd sum_driver
-xfine1 in1 out1 vdd 0 0 0 0 vbank 0 fine
-xload1 out1 vdd split_load
-xdrive2 pre2 in2 vdd sum_driver
-xfine2 in2 out2 0 vdd 0 0 0 vbank 0 fine
-xload2 out2 vdd split_load
-xdrive3 pre2 in3 vdd sum_driver
-xfine3 in3 out3 vdd vdd 0 0 0 vbank 0 fine
-xload3 out3 vdd split_load
-xdrive4 pre2 in4 vdd sum_driver
-xfine4 in4 out4 0 0 vdd 0 0 vbank 0 fine
-xload4 out4 vdd split_load
+* REFERENCE CODES
+* Static banks at both codes of each step, which bound the stepped edges. Code 16 is fed through
+* the meter.
 xdrive7 pre2 in7 vdd sum_driver
 xfine7 in7 out7 vdd vdd vdd 0 0 vbank 0 fine
 xload7 out7 vdd split_load
-xdrive8 pre2 in8 vdd sum_driver
-xfine8 in8 out8 0 0 0 vdd 0 vbank 0 fine
-xload8 out8 vdd split_load
 xdrive15 pre2 in15 vdd sum_driver
 xfine15 in15 out15 vdd vdd vdd vdd 0 vbank 0 fine
 xload15 out15 vdd split_load
 xdrive16 pre2 in16 vdd sum_driver
 xfine16 in16 out16 0 0 0 0 vdd vmeter 0 fine
 xload16 out16 vdd split_load
-xdrive17 pre2 in17 vdd sum_driver
-xfine17 in17 out17 vdd 0 0 0 vdd vbank 0 fine
-xload17 out17 vdd split_load
 xdrive24 pre2 in24 vdd sum_driver
 xfine24 in24 out24 0 0 0 vdd vdd vbank 0 fine
 xload24 out24 vdd split_load
-xdrive31 pre2 in31 vdd sum_driver
-xfine31 in31 out31 vdd vdd vdd vdd vdd vbank 0 fine
-xload31 out31 vdd split_load
 
 * CODE CHANGES
 * Each bit steps every two cycles, and step j lands j/8 of a cycle later in the cycle than
@@ -112,49 +54,29 @@ xdrive_many pre2 in_many vdd sum_driver
 xfine_many in_many out_many code_b code_b code_b code_a code_a vbank 0 fine
 xload_many out_many vdd split_load
 
+* SPARE DRIVERS
+* PRE2 drives 14 SUM-like stages in both fine decks, so its edges are the same in each.
+xspare0 pre2 spare0 vdd sum_driver
+xspare1 pre2 spare1 vdd sum_driver
+xspare2 pre2 spare2 vdd sum_driver
+xspare3 pre2 spare3 vdd sum_driver
+xspare4 pre2 spare4 vdd sum_driver
+xspare5 pre2 spare5 vdd sum_driver
+xspare6 pre2 spare6 vdd sum_driver
+xspare7 pre2 spare7 vdd sum_driver
+
 .csparam half={vdd/2}
 .csparam tol_steps={tol*1e12}
 .csparam first_change={start+0.1n-tck}
 .csparam start_time={start}
 .csparam stop_time={start+8*tck}
-* Only the measured nodes are kept, because the whole deck at 1 ps steps needs about 2 GB.
-.save v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4) v(in7) v(out7)
-.save v(in8) v(out8) v(in15) v(out15) v(in16) v(out16) v(in17) v(out17) v(in24) v(out24)
-.save v(in31) v(out31) v(out_one) v(out_many) i(vmeter)
+.save v(in16) v(out7) v(out15) v(out16) v(out24) v(out_one) v(out_many) i(vmeter)
 .options method=trap
 * A 10 ps step limit (125 a cycle) because the LSB is 5 to 12 ps.
 .tran 1p {t0+8*step+tck} 0 10p
 
 .control
 run
-
-* DELAY AGAINST CODE
-foreach code 0 1 2 3 4 7 8 15 16 17 24 31
-  meas tran delay$code trig v(in$code) val=$&half rise=4 targ v(out$code) val=$&half rise=4
-end
-meas tran fall16 trig v(in16) val=$&half fall=4 targ v(out16) val=$&half fall=4
-meas tran fall31 trig v(in31) val=$&half fall=4 targ v(out31) val=$&half fall=4
-let fine_c0_ps = delay0*1e12
-let fine_c16_ps = delay16*1e12
-let fine_c31_ps = delay31*1e12
-let fine_range_ps = (delay31 - delay0)*1e12
-let fine_lsb_ps = fine_range_ps/31
-let fine_skew_c16_ps = (delay16 - fall16)*1e12
-let fine_skew_c31_ps = (delay31 - fall31)*1e12
-print fine_c0_ps fine_c16_ps fine_c31_ps fine_range_ps fine_lsb_ps fine_skew_c16_ps fine_skew_c31_ps
-
-* LINEARITY
-let steps = vector(7)
-let steps[0] = delay1 - delay0
-let steps[1] = delay2 - delay1
-let steps[2] = delay3 - delay2
-let steps[3] = delay4 - delay3
-let steps[4] = delay8 - delay7
-let steps[5] = delay16 - delay15
-let steps[6] = delay17 - delay16
-let step_error = abs(steps/(fine_lsb_ps*1e-12) - 1)
-let fine_dnl_lsb = vecmax(step_error)
-print fine_dnl_lsb
 
 * SUPPLY
 meas tran meter_average avg i(vmeter) from=$&start_time to=$&stop_time
