@@ -177,6 +177,20 @@ meas tran lines_level avg v(vreg) from=$&load_from to=$&load_to
 let load = lines_level / lines_current
 set release = "$&load_from"
 
+* RUN LENGTH
+* Each code's run ends 9.3 cycles after this run's first DLLCLKT rise: the fifth timed rise comes at
+* most 8.5 cycles after the first one, and the lower VREG of the measured runs makes their first rise
+* later by well under a cycle. A run that ends too early leaves r5 unset and prints no figures.
+let half_out = v(vpwr)[0] / 2
+let pre_first = -1
+meas tran pre_first when v(dllclkt)=$&half_out rise=1
+if pre_first < 0
+  echo "line: DLLCLKT did not rise within 8 ns"
+  quit
+end
+let code_stop = pre_first + 9.3 * 1.25e-9
+set code_stop = "$&code_stop"
+
 * EQUILIBRIUM
 alter rlines_dc = $&load
 op
@@ -196,7 +210,7 @@ alterparam bit4 = 0
 alterparam release = $release
 reset
 alter vset = $preset
-tran 2p 16.75n 0 10p
+tran 2p $code_stop 0 10p
 meas tran vreg_first find v(vreg) at=10p
 echo "line: code 0 starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
@@ -253,7 +267,7 @@ alterparam bit4 = 1
 alterparam release = $release
 reset
 alter vset = $preset
-tran 2p 16.75n 0 10p
+tran 2p $code_stop 0 10p
 meas tran vreg_first find v(vreg) at=10p
 echo "line: code 16 starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
@@ -343,7 +357,7 @@ alterparam bit4 = 1
 alterparam release = $release
 reset
 alter vset = $preset
-tran 2p 16.75n 0 10p
+tran 2p $code_stop 0 10p
 meas tran vreg_first find v(vreg) at=10p
 echo "line: code 31 starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2

@@ -487,3 +487,85 @@ acquisitions launched exactly once and no negative run was taken; the two copies
 are identical. Not reached: a phase with no launch or a metastable FIRED latch (the bench's FB slips
 26 or 39 ps a cycle), the count-load margin to the first held edge, ss_hot on the final sizes, and
 standby.
+
+Review of the corners
+---------------------
+
+The corners work (acquisition at three corners, logic, model, crossings) was read at a review with the
+cells of the detector, divider, capture and launch, the loop deck, the logic, the recorded loop runs and
+crossings, and a clean-clone CI run with its loop waveforms. The acquisition now measures; the faults
+below lie in operation after it, at start-up, in the records and in the run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - EARLY settles up to 725 ps after the REF rise at ss_hot, and LCLK samples it 676 to 736 ps
+       after that rise, raw, in ten places of ``dll_ctrl``: one tick can see two values of one
+       decision or a metastable one.
+     - Serious
+     - None yet. One retiming element on transistors, clocked from a CK-derived edge where the
+       decision has settled at every corner and both frequencies, read alone by the logic.
+     - Not covered: ``det_retiming`` in ``signoff/pending`` (own rows ``early_setup`` and
+       ``early_hold`` in the det bench).
+   * - R25
+     - A count step in TRACK sends one DLLCLKT edge out with the new code and the old count at every
+       corner, loses an edge at ss_hot (1507 ps step) and settles 77 ps off while LOCK stays high.
+     - Serious
+     - None yet: per-line count registers, LINE_R loaded on an ICLK fall, LINE_F on the next ICLK
+       rise, FINE on its first output fall after LINE_R's load.
+     - Not covered: ``handoff`` in ``signoff/pending``.
+   * - R26
+     - Start-up and the wake from standby were never run on the real regulator, whose idle level is
+       48 to 110 mV above the operating one and settles in about 200 ns, while SAR and CALIBRATE
+       run inside the droop.
+     - Serious
+     - None yet.
+     - Not covered: ``vreg_settling`` in ``signoff/pending``.
+   * - R27
+     - The model leaves the cells about three cycles before the freeze, where SUM is held reset and
+       the MUX switches (326 ps at ss_hot, 2.4 units), which the count read's rounding can't explain.
+     - Serious
+     - None yet.
+     - ``model_agreement`` row at three corners (not met, ``signoff/pending``).
+   * - R28
+     - DLLCLKT's duty in the loop moves with the count's parity and the line's history by 1.5 to 5 %
+       (43.1 to 44.9 % in the ss_hot TRACK deck at count 2), where the line bench measures count 16
+       alone.
+     - Serious
+     - None yet.
+     - Not covered: ``duty_by_count`` in ``signoff/pending``; ``duty`` and ``duty_mismatch`` rows
+       (not met).
+   * - R29
+     - The loop drew 9.48 mW at tt at count 9, which left the routed logic 0.52 mW of the 10 mW goal.
+       The clock buffers drew 1.11 mW against 0.2 and the replica 1.28 against 0.9.
+     - Moderate
+     - See ``doc/power.md``.
+     - ``power_analog`` row at tt and the ``power_total_mw`` goal; power bench split.
+   * - R30
+     - The clean-clone CI run took 80 to 115 minutes and 502 CPU-minutes against an aim of 30 and a
+       hard stop at 120.
+     - Serious
+     - Profiled at tt, one thread a run: the blocks stage cost 20 CPU-minutes and ran nine times
+       (blocks bench, its fault, the loop's first stage), the det bench 10 minutes with its five
+       alternating channels inside each of nine search runs, the fine bench 8 with twelve static banks
+       kept for the whole code-step run, each line sample 6. The det and fine benches now run their
+       parts as separate decks side by side, the line bench ends each code's run after its last timed
+       edge, the blocks stage shares its count-0 deck with the model fit and trims its first pass
+       and fit decks, and device bypass is on. Every ngspice run takes one of a machine-wide set of
+       slots (one a core), so signoff may start more benches than there are cores without filling
+       the memory.
+     - ``.ci/run`` prints ``ci_minutes`` and ``ci_cpu_minutes`` for its whole run, and the run time
+       of each bench (README).
+   * - R31
+     - The TRACK deck at tt climbs codes 22 to 25 in its four ticks with no reversal, so its jitter and
+       code count measure the approach; ss_hot and ff_cold start a count below their settled one.
+     - Moderate
+     - None yet.
+     - Not covered: ``track_reversals`` in ``signoff/pending``.
