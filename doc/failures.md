@@ -397,6 +397,14 @@ schematic unless marked as model figures.
   Every deck ends its control block with `quit`.
 - **Loop deck too slow.** The whole-loop deck took about 40 minutes with the default sparse solver. With
   `.options klu` it takes about 7 minutes at tt (about 6 times faster).
+- **Device bypass eases the ripple figure.** With `bypass=1` on every run (`[spice] options`), the det and
+  line benches at tt took 27 and 14 % less CPU time and moved by 0.02 ps and 0.02 %, but the linebuf
+  bench's `ripple_delay_pp_ps` at tt fell from 12.5 to 8.3 ps, because the few mV of ripple on VREG sit
+  within the bypass tolerance and the line's devices were not re-evaluated on them. The line bench's duty
+  at ss_hot moved by 0.12 %. Bypass is not used.
+- **Coarser steps in the line bench.** A 20 ps step limit in place of 10 ps cut the line bench's CPU time
+  by about 30 %, but moved the duty by +0.26 % at tt and +0.31 % at ss_hot, toward 50 %. The 10 ps limit
+  is kept.
 
 ## Control logic
 
