@@ -155,14 +155,21 @@ run whole, because it first reruns every row of the specification at every corne
 ## Set-up and use
 
 Two commands, from a clone, do all the set-up on a fresh machine and run the project. Each first runs
-`scripts/setup.sh`, which installs the Debian packages it uses when they are missing (`tcl`, `make`, `patch`) and stops
-with a message if a tool that comes with the machine is missing.
+`scripts/setup.sh`, which installs the Debian packages it uses when they are missing (`tcl`, `make`, `patch`,
+`python3`) and stops with a message if a tool that comes with the machine is missing.
 
     make loop CORNER=tt        # the main job: the whole DLL on transistors, 40 cycles at 800 MHz from +300 ps
     make test                  # the tests: known-answer and logic tests, then signoff run signoff/dll.toml
 
 `.ci/run` runs `make test` from a clean build, prints `signoff/pending` and the run time of each bench,
-and ends with the line "N passed, N failed" of the project's own tests. Other targets:
+then `ci_minutes` and `ci_cpu_minutes` for its whole run (`scripts/cpu_time.py` counts the CPU time of
+every process that the run starts, detached ones too), and ends with the line "N passed, N failed" of the
+project's own tests.
+
+Every ngspice run of a bench takes one of a set of slots shared by all benches on the machine, one a core
+(`scripts/spice.tcl`; `LEMUR_NGSPICE_SLOTS=N` sets another number), because a deck with both lines holds
+about 1.4 GB. `make test` therefore lets signoff start ten bench runs at once (`SIGNOFF_JOBS`), and a run
+that waits for a slot counts that wait in its time. Other targets:
 
 | Target | Runs |
 |---|---|
@@ -176,7 +183,7 @@ and ends with the line "N passed, N failed" of the project's own tests. Other ta
 stop with an error.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which comes with the machine),
-ngspice 45 with `d_cosim` and KLU, Icarus Verilog, Verilator, tclsh 8.6, GNU patch, and the SKY130 kit
+ngspice 45 with `d_cosim` and KLU, Icarus Verilog, Verilator, tclsh 8.6, GNU patch, python3, and the SKY130 kit
 under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/dll.toml` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of this revision.
 
@@ -185,11 +192,11 @@ under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file; `line.sp` and `dll.sp` are the parents that `.include` order puts above them |
-| `benches/` | plain ngspice decks: one bench for each block, and the decks that the blocks and loop benches fill and run |
+| `benches/` | plain ngspice decks: one bench for each block, and the decks that the blocks, loop, line, linebuf, standby, det and fine benches fill with the corner's models and cells and run |
 | `rtl/` | `dll_ctrl.sv`, the control logic |
 | `tb/` | the Verilator logic bench with its loop model, and the Icarus reset testbench |
 | `model/` | the behavioural loop (XSPICE delays and `dll_ctrl` through `d_cosim`) and its fitted parameters |
-| `scripts/` | Tcl: `dll_bench.tcl` (blocks and loop benches), `loop.tcl`, `model_fit.tcl`, `acquisition.tcl`, `spice.tcl`, `measure.tcl`, the logic runners |
+| `scripts/` | Tcl: `dll_bench.tcl` (blocks and loop benches), `decks.tcl` (benches made of decks that run side by side), `loop.tcl`, `model_fit.tcl`, `acquisition.tcl`, `spice.tcl`, `measure.tcl`, the logic runners; `cpu_time.py`, which times the CI run |
 | `tests/` | known-answer tests of the measurements and the logic; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | `dll.toml`, the locked limits and the pending list |
 | `crossings/` | `dll_crossings.toml`, the tt corners at both passive corners, which CI does not run |
