@@ -23,7 +23,7 @@ xfwd fwda0 fwda16 vpwr 0 fwdt0 fwdt1 fwdt2 fwdt3 fwdt4 fwdt5 fwdt6 fwdt7 fwdt8 f
 * does not depend on the clock period.
 vhold hold 0 pulse(0 {vdd} 0.1n 50p 50p 20n 40n)
 vfbb fbb_src 0 pulse(0 {vdd} 3n 50p 50p 0.5n 20n)
-xfbb fbb_src fbb vpwr 0 clkbuf
+xfbb fbb_src fbb vpwr 0 clkbuf wp=5.33 wn=2
 xlaunch fbb hold hold fwda0 fired vpwr 0 launch
 
 * ANALYSIS

@@ -35,7 +35,7 @@ rclkb clkb_src clkb_in 40
 rfbb fbb_src fbb_in 40
 xbufi clk_in iclk vpwr 0 clkbuf
 xbufib clkb_in iclkb vpwr 0 clkbuf
-xbuff fbb_in fbb vpwr 0 clkbuf
+xbuff fbb_in fbb vpwr 0 clkbuf wp=5.33 wn=2
 
 * RESET AND REQUESTS
 * RSTN rises in a CLK low phase. ACQREQ is high for four cycles of every eight, as the logic holds it

@@ -35,7 +35,7 @@ xciclk iclk VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 
 .subckt fb_channel INP INN OUT VDD VSS
 xrx INP INN OUT VSS VDD VSS rx
-xbuf OUT fbb VDD VSS clkbuf
+xbuf OUT fbb VDD VSS clkbuf wp=5.33 wn=2
 xcfbb fbb VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends fb_channel
 

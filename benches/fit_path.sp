@@ -69,7 +69,7 @@ xoutt outt dllclkt vpwr 0 outbuf
 xoutb outb dllclkb vpwr 0 outbuf
 xreplica outt repp repn vpwr 0 replica
 xrxr repp repn fb pd vpwr 0 rx
-xbufr fb fbb vpwr 0 clkbuf
+xbufr fb fbb vpwr 0 clkbuf wp=5.33 wn=2
 
 * ANALYSIS
 .options klu

@@ -122,7 +122,7 @@ xrxb ckb ck rxb pd vdd_rx 0 rx
 xrxr repp repn fb pd vdd_rx 0 rx
 xbuft ref iclk vdd_clkbuf 0 clkbuf
 xbufb rxb iclkb vdd_clkbuf 0 clkbuf
-xbufr fb fbb vdd_clkbuf 0 clkbuf
+xbufr fb fbb vdd_clkbuf 0 clkbuf wp=5.33 wn=2
 
 * DETECTOR
 xdet ref fb early vdd_det 0 det

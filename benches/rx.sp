@@ -99,7 +99,7 @@ xdummy REFB 0 EARLYB VDD 0 det
 * CLOCK BUFFERS
 xbuft REF ICLK VDD 0 clkbuf
 xbufb REFB ICLKB VDD 0 clkbuf
-xbufr FB FBB VDD 0 clkbuf
+xbufr FB FBB VDD 0 clkbuf wp=5.33 wn=2
 xloadt ICLK VDD 0 iclk_load
 xloadb ICLKB VDD 0 iclk_load
 xloadr FBB VDD 0 fbb_load

@@ -10,7 +10,8 @@ xrxb CKB CK RXB PD VPWR VSS rx
 xrxr REPP REPN FB PD VPWR VSS rx
 xbuft REF ICLK VPWR VSS clkbuf
 xbufb RXB ICLKB VPWR VSS clkbuf
-xbufr FB FBB VPWR VSS clkbuf
+* FBB drives only the launch, so its buffer has a third of the output stage (cells/clkbuf.sp)
+xbufr FB FBB VPWR VSS clkbuf wp=5.33 wn=2
 
 * DETECTOR
 xdet REF FB EARLY VPWR VSS det
