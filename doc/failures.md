@@ -610,6 +610,29 @@ schematic unless marked as model figures.
 - **Clock buffer at taper 6.** A first stage of 2.5/1 um in the halved clock buffer saved only 15 µW for
   the three buffers and made ICLK 26 ps later at tt, most likely because the slower edge into the last
   stage adds crowbar current there. Taper 4 is kept.
+- **Replica pre-driver with a 1.5-unit first stage.** The first try at a replica pad section at one
+  sixteenth halved every pre-driver stage exactly, so the first stage became one device of 1.89/0.63 um.
+  OUTP then led OUTN by 10.8 ps at ss_hot, against -0.9 and +0.2 ps at tt and ff_cold (replica bench,
+  25 ps steps, scratch copy). The 0.63 um n device does not track the kit's minimum unit across corners,
+  as with the narrow devices under Output path. Fix: whole units (2, 4 and 6 of the 1.26/0.42 um unit).
+- **Replica pre-driver in units 2, 4 and 6 without a gate load.** The second stage then worked at fanout
+  1.5 in place of 2, the true side ran ahead, and OUTP led OUTN by 5 to 9 ps. Narrowing the complement's
+  xppren2 from 1.8 units to between 1.0 and 1.4 units centred the skew at tt, but it does not track: with
+  RX_R against RX_T as the measure (rx bench, scratch copies), ff_cold stayed at 0.79 to 1.01 ps against
+  0.53 before, while tt and ss_hot improved. Fix: a two-unit gate load on the second stage's output,
+  so every stage keeps its old fanout, and xppren2 kept at 1.8 units.
+- **Replica OUTP divider at exact halves.** With the plates halved and the fixed 4.2 fF receiver input
+  taken off, RX_R fell behind RX_T by 2.76 ps at tt and 0.63 ps at ff_cold, against 2.56 and 0.53 before
+  (rx bench, scratch copies). The OUTP swing came out 0.4 % low. Fix: the shunt plate 24 fF lower (ratio
+  0.29, about 4 % more swing), which gives 1.90, 3.69 and 0.30 ps at tt, ss_hot and ff_cold. Doubling the
+  OUTP resistors, to keep the divider's time constant at half the plate, saved about 7 µW but cut the
+  swing by a further 0.8 % and cost RX_R about 0.1 ps at tt, so they stay at 100 and 62.5 kohm.
+- **FBB buffer at a quarter.** An output stage of 4/1.5 um made FBB 20 ps earlier at tt, but the slower
+  FBB edge (43 ps, 20 to 80 %) slowed the launch's pass-gate copy and SUM copy by 32 ps. The launch's
+  pass gates load FBB more than the 20 fF of the flop alone. The launch therefore came 12 ps later, about
+  0.1 unit of the count read. Fix: a third (5.33/2 um), where
+  the two cancel within 3 ps at tt, ss_hot and ff_cold, for 150 µW in place of 224 µW. These are scratch
+  copies of the rx bench with the launch as the FBB load.
 
 ## Combiner (SUM)
 
