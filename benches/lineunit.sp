@@ -76,7 +76,7 @@ xlinef a0f a32f 0 vpwr
 vhold hold 0 pulse(0 {vdd*fwd} 0.1n 50p 50p 20n 40n)
 vfbb fbb_source 0 pulse(0 {vdd*fwd} 3n 50p 50p 0.5n 20n)
 rfbb fbb_source fbb_in 40
-xfbb fbb_in fbb vpwr 0 clkbuf
+xfbb fbb_in fbb vpwr 0 clkbuf wp=5.33 wn=2
 xlaunch fbb hold hold a0r fired vpwr 0 launch
 xlaunchdummy 0 0 0 a0f fireddummy vpwr 0 launch
 

@@ -39,7 +39,7 @@ xrxb ckb ck rxb pd vpwr_rx 0 rx
 xrxr repp repn fb pd vpwr_rx 0 rx
 xbuft ref iclk vpwr_rx 0 clkbuf
 xbufb rxb iclkb vpwr_rx 0 clkbuf
-xbufr fb fbb vpwr_rx 0 clkbuf
+xbufr fb fbb vpwr_rx 0 clkbuf wp=5.33 wn=2
 xdet ref fb early vpwr_rx 0 det
 xdetdummy rxb 0 earlydummy vpwr_rx 0 det
 
