@@ -308,7 +308,9 @@ adet  fb_det ref_det lo lo early NULL flop0
 * CONTROL LOGIC
 .include ctrl.inc
 
-.tran 5p {t_stop}
+* Every node is digital and its events keep their own times, so a long step moves no edge at 800 MHz.
+* A step under 1 ns keeps the VCD in fs.
+.tran 250p {t_stop}
 
 .control
 set num_threads=1
