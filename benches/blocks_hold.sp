@@ -66,7 +66,7 @@ xfine sumq fineq 0 0 0 0 0 vpwr 0 fine
 * The backward unit is timed over units 24 to 8. Both nodes see every edge from the start, so the
 * ninth crossing at each is the same edge.
 .options klu
-.tran 2p {7.2*tck} 0 {tck/200}
+.tran 2p {7.2*tck} 0 {tck/@STEPS@}
 .meas tran bwd_24 when v(xfull.xsecond.a8)={vdd/2-0.1} cross=9
 .meas tran bwd_8 when v(xfull.xfirst.a8)={vdd/2-0.1} cross=9
 .meas tran vreg_v avg v(vreg) from={3.2*tck} to={7.2*tck}

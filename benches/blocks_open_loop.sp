@@ -5,7 +5,7 @@ Blocks: open loop at count @COUNT@ with fine code 16, @CORNER@
 .include "@ROOT@/benches/blocks_count.inc"
 
 * CLOCK AND SUPPLIES
-.param tck=@TCK@ t_ck0=200p line_count=@COUNT@
+.param tck=@TCK@ t_ck0=200p line_count=@COUNT@ t_open=@OPEN@
 vdd vpwr 0 {vdd}
 vddl vddl 0 {vdd}
 vckp ck_src 0 pulse(0.5 1.0 {t_ck0-50p} 100p 100p {tck/2-100p} {tck})
@@ -59,7 +59,10 @@ xpf pfa0 pfa32 0 vpwr pft0 pft1 pft2 pft3 pft4 pft5 pft6 pft7 pft8 pft9 pft10 pf
 xpflaunch 0 0 0 pfa0 pffired vpwr 0 launch
 
 * OUTPUT PATH AND REPLICA
-xsum pra0 pfa0 iclk 0 0 q vpwr 0 sum
+* SEL and HOLD rise where the open-loop record ends, in an ICLK low phase, and the model fit times the
+* MUX path on the cycles after it. An open loop alone stops there.
+vsel sel 0 pwl(0 0 {t_open} 0 {t_open+50p} {vdd})
+xsum pra0 pfa0 iclk sel sel q vpwr 0 sum
 vc4 c4 0 {vdd}
 xfine q fout 0 0 0 0 c4 vpwr 0 fine
 xsplit fout outt outb vpwr 0 split
@@ -71,15 +74,15 @@ xbufr fb fbb vpwr 0 clkbuf
 
 * ANALYSIS
 .options klu
-.tran 2p {7.2*tck} 0 {tck/200}
-.meas tran line_current avg i(vline) from={3.2*tck} to={7.2*tck}
+.tran 2p @STOP@ 0 {tck/@STEPS@}
+.meas tran line_current avg i(vline) from={t_open-2*tck} to={t_open}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(ck) v(ckb) v(repp) v(repn) v(iclk) v(pra0) v(fout) v(fb) i(vline)
+save v(ck) v(ckb) v(ref) v(iclk) v(pra0) v(q) v(fout) v(dllclkt) v(repp) v(repn) v(fb) v(fbb) i(vline)
 run
-wrdata @NAME@.dat v(ck) v(ckb) v(repp) v(repn) v(iclk) v(pra0) v(fout) v(fb)
+wrdata @NAME@.dat v(ck) v(ckb) v(ref) v(iclk) v(pra0) v(q) v(fout) v(dllclkt) v(repp) v(repn) v(fb) v(fbb)
 quit
 .endc
 

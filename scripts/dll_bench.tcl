@@ -38,17 +38,54 @@ set tck_800 1.25e-9
 
 # BLOCKS
 # The decks run side by side, because edges in one circuit would cut the time steps of the others.
-proc start_decks {names vreg} {
+set open_cycles 7.2
+
+# Cycles and steps a cycle of each deck. Every figure is read in the second pass, at 7.2 cycles and
+# tck/200. The first pass only sets VREG, which moves by 4 mV a count at tt and 11 mV at ss_hot, while a
+# mV moves the unit by 0.14 % and 0.1 %. Its lighter decks moved the level by 0.1 and 0.3 mV there. Its
+# open loops are read over their last two replica edges, which follow the count-4 loop's start-up edge at
+# ss_hot.
+proc deck_settings {pass name} {
+    global open_cycles
+    if {$pass eq "second"} {
+        return [list $open_cycles 200]
+    }
+    return [dict get {hold {7.2 100} path {5.2 100} path4 {5.2 100}} $name]
+}
+
+proc start_decks {names vreg pass} {
     global corner tck
-    set clocked [dict create CORNER $corner TCK [format %.6g $tck]]
+    set prefix [expr {$pass eq "first" ? "idle_" : ""}]
     set rail [dict create VREG [format %.5f $vreg]]
     foreach name $names {
+        set deck $prefix$name
         switch -- $name {
-            hold {spice::start hold blocks_hold.sp [dict merge $clocked $rail]}
+            hold {
+                lassign [deck_settings $pass hold] - steps
+                spice::start $deck blocks_hold.sp [dict merge $rail [dict create CORNER $corner \
+                    TCK [format %.6g $tck] STEPS $steps]]
+            }
             forward {spice::start forward blocks_forward.sp [dict merge [dict create CORNER $corner] $rail]}
-            path {spice::start path blocks_open_loop.sp [dict merge $clocked $rail [dict create COUNT 0 NAME path]]}
-            path4 {spice::start path4 blocks_open_loop.sp [dict merge $clocked $rail [dict create COUNT 4 NAME path4]]}
-            fine {spice::start fine blocks_fine.sp $clocked}
+            path - path4 {
+                lassign [deck_settings $pass $name] cycles steps
+                set open [format %.6g [expr {$cycles * $tck}]]
+                set fields [dict create CORNER $corner TCK [format %.6g $tck] STEPS $steps \
+                    COUNT [expr {$name eq "path" ? 0 : 4}] NAME $deck OPEN $open STOP $open]
+                if {$deck eq $model_fit::path_deck} {
+                    dict set fields STOP [format %.6g [model_fit::ck_time $model_fit::path_stop]]
+                }
+                spice::start $deck blocks_open_loop.sp [dict merge $rail $fields]
+            }
+            fit_path {
+                # The model fit runs at 800 MHz, so at another clock its path deck runs apart.
+                lassign [deck_settings $pass path] cycles steps
+                set fit_tck $model_fit::tck
+                spice::start fit_path blocks_open_loop.sp [dict merge $rail [dict create CORNER $corner \
+                    TCK [format %.6g $fit_tck] STEPS $steps COUNT 0 NAME fit_path \
+                    OPEN [format %.6g [expr {$cycles * $fit_tck}]] \
+                    STOP [format %.6g [model_fit::ck_time $model_fit::path_stop]]]]
+            }
+            fine {spice::start fine blocks_fine.sp [dict create CORNER $corner TCK [format %.6g $tck]]}
             default {error "blocks: no deck $name"}
         }
     }
@@ -83,13 +120,13 @@ proc operating_level {curve current level} {
 proc first_pass {curve} {
     global tck
     set idle [regulator_level $curve 0]
-    start_decks {path path4 hold} $idle
-    lassign [spice::finish hold] hold
-    lassign [spice::finish path] path
-    lassign [spice::finish path4] path4
+    start_decks {path path4 hold} $idle first
+    lassign [spice::finish idle_hold] hold
+    lassign [spice::finish idle_path] path
+    lassign [spice::finish idle_path4] path4
     set bwd [expr {([spice::value $hold bwd_8] - [spice::value $hold bwd_24]) / 16.0}]
-    set delay0 [open_loop_delay [blocks_table path {v(ck) v(ckb) v(repp) v(repn)}]]
-    set delay4 [open_loop_delay [blocks_table path4 {v(ck) v(ckb) v(repp) v(repn)}]]
+    set delay0 [open_loop_delay [blocks_table idle_path {v(ck) v(ckb) v(repp) v(repn)}] 2]
+    set delay4 [open_loop_delay [blocks_table idle_path4 {v(ck) v(ckb) v(repp) v(repn)}] 2]
     set count [measure::needed_count $delay0 $delay4 $bwd $tck]
     set current0 [spice::value $path line_current]
     set per_count [expr {([spice::value $path4 line_current] - $current0) / 4.0}]
@@ -141,15 +178,15 @@ proc open_loop_error {table} {
 }
 
 # The whole CK-to-replica delay of an open-loop deck, each replica edge timed from the CK edge that
-# made it, over the last three cycles.
-proc open_loop_delay {table} {
+# made it, over the last three cycles or as many as given.
+proc open_loop_delay {table {cycles 3}} {
     global tck
     set delays [measure::caused_delays [diff_rises $table v(ck) v(ckb)] [diff_rises $table v(repp) v(repn)] \
         [expr {4 * $tck}] [record_end $table]]
-    if {[llength $delays] < 3} {
-        error "blocks: an open loop gave fewer than three replica edges"
+    if {[llength $delays] < $cycles} {
+        error "blocks: an open loop gave fewer than $cycles replica edges"
     }
-    return [measure::mean [lrange $delays end-2 end]]
+    return [measure::mean [lrange $delays end-[expr {$cycles - 1}] end]]
 }
 
 # The delay of the fifth pair, as the deck's edges have settled by then.
@@ -161,7 +198,7 @@ proc fifth {delays what} {
 }
 
 proc finish_blocks {} {
-    global tck vdd
+    global tck vdd open_cycles
     lassign [spice::finish hold] hold hold_s
     lassign [spice::finish forward] forward forward_s
     lassign [spice::finish path] path path_s
@@ -181,7 +218,9 @@ proc finish_blocks {} {
         [rises $table v(fulla0) $line_level] [expr {6 * $tck}] [record_end $table]]
     set line_full [lindex $line_delays end]
 
-    set table [blocks_table path {v(ck) v(ckb) v(repp) v(repn) v(iclk) v(pra0) v(fout) v(fb)}]
+    # The count-0 deck may run on for the model fit, so its open-loop record is cut out.
+    set table [spice::until [blocks_table path {v(ck) v(ckb) v(repp) v(repn) v(iclk) v(pra0) v(fout) v(fb)}] \
+        [expr {$open_cycles * $tck}]]
     set count0 [fifth [measure::caused_delays [rises $table v(iclk) [expr {$vdd / 2}]] \
         [rises $table v(pra0) $line_level] $tck [record_end $table]] "the count-0 line"]
     set replica [fifth [measure::caused_delays [rises $table v(fout) [expr {$vdd / 2}]] \
@@ -238,10 +277,26 @@ proc print_blocks {blocks} {
     puts [measure::figure blocks_run_s $seconds]
 }
 
+# CPU seconds of every deck run so far, each and in all.
+proc print_cpu {decks} {
+    set total 0
+    dict for {name seconds} $decks {
+        puts [measure::figure ${name}_cpu_s $seconds]
+        set total [expr {$total + $seconds}]
+    }
+    puts [measure::figure blocks_cpu_s $total]
+}
+
 set started [clock milliseconds]
 set rail [first_pass [regulator_curve]]
-start_decks {hold forward path path4 fine} [dict get $rail level]
-set model_fit::vreg [dict get $rail level]
+set decks {hold forward path path4 fine}
+if {$tck == $model_fit::tck} {
+    set model_fit::path_deck path
+} else {
+    set model_fit::path_deck fit_path
+    lappend decks fit_path
+}
+start_decks $decks [dict get $rail level] second
 model_fit::start
 set blocks [finish_blocks]
 dict set blocks vreg [dict get $rail level]
@@ -253,8 +308,10 @@ set fit [model_fit::finish $blocks]
 model_fit::print $fit
 if {$mode eq "blocks"} {
     model_fit::reset_runs [dict get $fit params]
+    print_cpu [dict merge $spice::cpu $model_fit::cpu]
     exit 0
 }
+print_cpu $spice::cpu
 
 # LOOP
 source [file join $here loop.tcl]

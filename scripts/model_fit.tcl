@@ -4,19 +4,18 @@ namespace eval model_fit {
     variable here [file dirname [file normalize [info script]]]
     variable tck 1.25e-9
     variable t_ck0 200e-12
-    # fit_path: hold cycles, the SEL switch, MUX cycles
+    # path deck: hold cycles, MUX cycles and the stop; SEL rises where the open-loop record ends (7.04)
     variable hold_cycles {3 4 5}
-    variable mux_switch 6.95
-    variable mux_cycles {8 9}
-    variable path_stop 10.8
+    variable mux_cycles {8}
+    variable path_stop 9.6
+    variable path_deck ""  ;# path, or fit_path where the blocks bench runs at another clock
     # fit_fine: each code holds two cycles from cycle 2, and the second one is timed
     variable fine_first 2
-    # fit_path: the VREG preset, which the blocks bench sets from its first pass
-    variable vreg ""
     # fit_det: FB skews in ps and the cycle whose decision is read
     variable det_skews {-16 -12 -8 -4 0 4 8 12 16}
-    variable det_cycle 4
+    variable det_cycle 1
     variable tolerance 25e-12
+    variable cpu [dict create]  ;# CPU seconds of each model run
 }
 source [file join $model_fit::here measure.tcl]
 source [file join $model_fit::here .. model model.tcl]
@@ -193,22 +192,13 @@ proc model_fit::ck_time {cycle} {
     return [expr {$t_ck0 + $cycle * $tck}]
 }
 
+# The path deck is started by the blocks bench with its own decks.
 proc model_fit::start {} {
     variable tck
-    variable mux_switch
-    variable path_stop
     variable det_skews
     variable det_cycle
     variable fine_first
-    variable vreg
-    if {![string is double -strict $vreg]} {
-        error "model_fit: the VREG preset is not set"
-    }
     set clocked [dict create CORNER $::corner TCK [format %.6g $tck]]
-
-    # Count 0 as in the open loop, then MUX from one ICLK low phase on.
-    spice::start fit_path fit_path.sp [dict merge $clocked [dict create VREG [format %.5f $vreg] \
-        SWITCH [format %.6g [ck_time $mux_switch]] STOP [format %.6g [ck_time $path_stop]]]]
 
     # Codes 0 to 31 upward.
     set sources {}
@@ -265,18 +255,19 @@ proc model_fit::finish {blocks} {
     variable fine_first
     variable det_skews
     variable det_cycle
+    variable path_deck
     foreach key {unit fwd bwd count0 fine_range replica path_error path4_error vreg} {
         if {![dict exists $blocks $key]} {
             error "model_fit: the blocks dict has no $key"
         }
     }
-    lassign [spice::finish fit_path] path_log path_s
+    lassign [spice::finish $path_deck] path_log path_s
     lassign [spice::finish fit_fine] fine_log fine_s
     lassign [spice::finish fit_det] det_log det_s
     set half [expr {$vdd / 2}]
 
     # HOLD AND MUX PATHS
-    set table [measure::read_table [file join $spice::folder fit_path.dat] \
+    set table [measure::read_table [file join $spice::folder $path_deck.dat] \
         {time v(ck) v(ckb) v(ref) v(iclk) v(pra0) v(q) v(fout) v(dllclkt) v(repp) v(repn) v(fb) v(fbb)}]
     set times [measure::column $table time]
     set ck [measure::diff_crossings $times [measure::column $table v(ck)] [measure::column $table v(ckb)] rise 0.05]
@@ -396,6 +387,7 @@ proc model_fit::print {result} {
 # MODEL RUNS
 # Up to two model runs at a time, each in its own folder under the bench folder.
 proc model_fit::run_all {cases} {
+    variable cpu
     set running {}
     set results [dict create]
     foreach {name options} $cases {
@@ -410,8 +402,8 @@ proc model_fit::run_all {cases} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set dir [file join $spice::folder model_$name]
-            file delete -force [file join $dir done]
-            exec sh -c "cd '$dir' && ngspice -b loop.cir > loop.log 2>&1; echo \$? > done" &
+            file delete -force [file join $dir done] [file join $dir times]
+            exec sh -c "cd '$dir' && ngspice -b loop.cir > loop.log 2>&1; status=\$?; times > times; echo \$status > done" &
             dict set results $name started [clock milliseconds]
             lappend active $name
         }
@@ -436,6 +428,7 @@ proc model_fit::run_all {cases} {
                     }
                 }
                 dict set results $name vcd [file join $spice::folder model_$name model.vcd]
+                dict set cpu model_$name [spice::read_cpu [file join $spice::folder model_$name times]]
             }
         }
     }

@@ -9,6 +9,8 @@ namespace eval spice {
     # Decks one bench runs at once. A deck with both lines takes about 1.4 GB, and signoff runs
     # several benches side by side, so more than this fills the machine's memory.
     variable parallel 4
+    variable cpu [dict create]  ;# CPU seconds of each finished deck
+    variable finished [dict create]  ;# what finish returned for each deck
 }
 
 proc spice::setup {} {
@@ -74,6 +76,7 @@ proc spice::start {name template fields} {
     variable root
     variable started
     variable parallel
+    variable finished
     set fields [dict merge [dict create HEADER $header NETLIST $netlist ROOT $root] $fields]
     set text [template $template]
     foreach field {HEADER NETLIST ROOT} {
@@ -90,9 +93,11 @@ proc spice::start {name template fields} {
         after 250
     }
     set done [file join $folder $name.status]
-    file delete -force $done
+    set times [file join $folder $name.times]
+    file delete -force $done $times
+    dict unset finished $name
     set log [file join $folder $name.log]
-    exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1; echo \$? > '$done'" &
+    exec sh -c "cd '$folder' && ngspice -b '$deck' > '$log' 2>&1; status=\$?; times > '$times'; echo \$status > '$done'" &
     dict set started $name [clock milliseconds]
 }
 
@@ -112,10 +117,38 @@ proc spice::Running {} {
     return $count
 }
 
-# Waits for a started deck and returns {log-text seconds}; a crash, an error line or a failed measure is an error.
+# CPU SECONDS
+# The second line of the shell's times holds the user and system time of its children, here the one
+# ngspice run, as "0m12.340000s 0m0.560000s" (dash) or "0m12.340s 0m0.560s" (bash).
+proc spice::cpu_seconds {text} {
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] != 2
+            || ![regexp {^\s*(\d+)m(\d+(?:\.\d*)?)s\s+(\d+)m(\d+(?:\.\d*)?)s\s*$} [lindex $lines 1] -> \
+                user_minutes user system_minutes system]} {
+        error "spice: cannot read the CPU time from \"[string range $text 0 80]\""
+    }
+    return [expr {60 * $user_minutes + $user + 60 * $system_minutes + $system}]
+}
+
+proc spice::read_cpu {path} {
+    if {[catch {open $path r} handle]} {
+        error "spice: cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    return [cpu_seconds $text]
+}
+
+# Waits for a started deck and returns {log-text seconds cpu-seconds}, again on a later call; a crash, an
+# error line or a failed measure is an error.
 proc spice::finish {name} {
     variable folder
     variable started
+    variable cpu
+    variable finished
+    if {[dict exists $finished $name]} {
+        return [dict get $finished $name]
+    }
     set done [file join $folder $name.status]
     while {![file exists $done] || [file size $done] == 0} {
         after 250
@@ -136,7 +169,32 @@ proc spice::finish {name} {
             error "spice: $name: [string trim $line] (see $log)"
         }
     }
-    return [list $text $seconds]
+    set used [read_cpu [file join $folder $name.times]]
+    dict set cpu $name $used
+    dict set finished $name [list $text $seconds $used]
+    return [dict get $finished $name]
+}
+
+# TABLES
+
+# The rows up to time end. A row at the end itself is kept, as wrdata writes seven digits.
+proc spice::until {table end} {
+    set end [measure::Number $end until]
+    set count 0
+    foreach time [measure::column $table time] {
+        if {$time > $end * (1 + 1e-9)} {
+            break
+        }
+        incr count
+    }
+    if {$count < 2} {
+        error "spice: the table has fewer than two rows up to [format %.4g $end] s"
+    }
+    set result [dict create]
+    dict for {name values} $table {
+        dict set result $name [lrange $values 0 $count-1]
+    }
+    return $result
 }
 
 proc spice::run {name template fields} {

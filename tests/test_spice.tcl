@@ -48,16 +48,20 @@ expect_error fill_bad_name {spice::fill $text {tck 1n}} "*bad field name*"
 set spice::root [file normalize [file join $here ..]]
 foreach {template fields} {
     blocks_vreg.sp {HEADER h NETLIST n CORNER tt}
-    blocks_hold.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 VREG 1.64}
+    blocks_hold.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 STEPS 200 VREG 1.64}
     blocks_forward.sp {HEADER h NETLIST n ROOT r CORNER tt VREG 1.64}
-    blocks_open_loop.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 COUNT 4 NAME path4 VREG 1.64}
+    blocks_open_loop.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 STEPS 200 VREG 1.64
+        COUNT 4 NAME path4 OPEN 9e-09 STOP 1.22e-08}
     blocks_fine.sp {HEADER h NETLIST n CORNER tt TCK 1.25e-09}
+    fit_fine.sp {HEADER h NETLIST n CORNER tt TCK 1.25e-09 CODES {vc0 c0 0 0} STOP 8.3325e-08}
+    fit_det.sp {HEADER h NETLIST n CORNER tt TCK 1.25e-09 DETECTORS {xdet a b c vpwr 0 det} COLUMNS v(c)
+        STOP 3.95e-09}
     loop.sp {HEADER h NETLIST n ROOT r CORNER tt TCK 1.25e-09 PREROLL 5 CYCLES 40 COUNT 3 VREG 1.69
         NAME dither LOGIC dither_ctrl.vvp}
 } {
     expect template_$template {
         set deck [spice::fill [spice::template $template] $fields]
-        list [string match "*@*@*" $deck] [regexp {^[A-Z][a-z]+: } $deck] [lindex [split [string trim $deck] \n] end]
+        list [string match "*@*@*" $deck] [regexp {^[A-Z][a-z ]+: } $deck] [lindex [split [string trim $deck] \n] end]
     } {0 1 .end}
 }
 expect_error template_missing {spice::template nokit.sp} "*cannot read the template*"
@@ -69,6 +73,28 @@ expect value_known {spice::value $log unit} 3.0
 expect value_spaced_name {spice::value $log "Transient timepoints"} 91234.0
 expect_error value_absent {spice::value $log fired} "*no figure fired*"
 expect_error value_garbled {spice::value $log bad} "*\"nan\" is not a finite number"
+
+# CPU TIME
+
+expect cpu_dash {spice::cpu_seconds "0m0.004000s 0m0.000000s\n1m2.500000s 0m0.250000s\n"} 62.75
+expect cpu_bash {spice::cpu_seconds "0m0.003s 0m0.000s\n0m12.340s 0m0.560s"} 12.9
+# The shell's own time on the first line is not the deck's.
+expect cpu_children_only {spice::cpu_seconds "5m0.000s 0m0.000s\n0m1.000s 0m0.000s"} 1.0
+expect_error cpu_one_line {spice::cpu_seconds "0m1.000s 0m0.000s"} "*cannot read the CPU time*"
+expect_error cpu_garbled {spice::cpu_seconds "0m0.003s 0m0.000s\n0m1,5s 0m0.000s"} "*cannot read the CPU time*"
+expect_error cpu_empty {spice::cpu_seconds ""} "*cannot read the CPU time*"
+expect_error cpu_no_file {spice::read_cpu [file join $here cases absent.times]} "*cannot read*absent.times"
+
+# TABLE UP TO A TIME
+
+set table [dict create time {0 1e-9 2e-9 3e-9 4e-9} v(a) {0 1 2 3 4}]
+expect until_inside {spice::until $table 2.5e-9} {time {0 1e-9 2e-9} v(a) {0 1 2}}
+# A row written at the end itself is kept when the end comes out a hair below it.
+expect until_row_at_end {dict get [spice::until [dict create time {0 4e-9 9e-9 9.01e-9} x {0 0 1 2}] [expr {9e-9 * (1 - 1e-12)}]] x} {0 0 1}
+expect until_past_end {spice::until $table 1} $table
+expect_error until_before_start {spice::until $table 0.5e-9} "*fewer than two rows*"
+expect_error until_no_time {spice::until [dict create v(a) {0 1}] 1e-9} "*no column \"time\"*"
+expect_error until_garbled_end {spice::until $table 2n} "*not a finite number*"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -69,23 +69,25 @@ writes them into the bench folder as `params_<corner>.inc`, and the files here a
 
 | Parameter | Path | Source |
 |---|---|---|
-| t_rx | CK crossing to REF | fit_path deck, hold cycles |
-| t_rx_r | replica crossing to FB | fit_path deck |
-| t_buf | REF to ICLK, lines loading ICLK | fit_path deck |
+| t_rx | CK crossing to REF | path deck, hold cycles |
+| t_rx_r | replica crossing to FB | path deck |
+| t_buf | REF to ICLK, lines loading ICLK | path deck |
 | t_entry | ICLK to A0 at count 0 | blocks bench, count0 |
 | t_u_fwd, t_u_bwd, t_u | forward, backward and mean unit | blocks bench, fwd, bwd, unit |
-| t_sum | A0 to Q in hold | fit_path deck |
-| t_mux | ICLK to Q with SEL high | fit_path deck, MUX cycles |
+| t_sum | A0 to Q in hold | path deck |
+| t_mux | ICLK to Q with SEL high | path deck, MUX cycle |
 | t_lsb | FINE step | fit_fine deck, least squares over codes 0 to 31 |
-| t_f0 | FINE at code 0 | fit_path deck at code 16, less 16 steps |
-| t_fb | FINE output to FB | fit_path deck |
-| t_out | FINE output to DLLCLKT at the far end of its tree | fit_path deck |
+| t_f0 | FINE at code 0 | path deck at code 16, less 16 steps |
+| t_fb | FINE output to FB | path deck |
+| t_out | FINE output to DLLCLKT at the far end of its tree | path deck |
 | t_ap | detector offset, positive needs FB earlier | fit_det deck, nine skews from -16 to +16 ps |
 
-The fit_path deck is the open loop at count 0 and code 16 with whole lines, which runs six cycles in hold
-and then switches SEL and HOLD high. Every stage is timed from the edge that caused it, and a stage that
-does not end before the next input edge fails the fit. The fine sweep fails on any code step that is not
-positive. The detector's decisions must change exactly once over the skews.
+The path deck is the blocks bench's open loop at count 0 and code 16 with whole lines, run on past its
+7.2-cycle record. SEL and HOLD rise where the record ends, so the hold cycles (3 to 5) lie inside it and
+the MUX cycle (8) follows a cycle's wait. At a clock other than 800 MHz the bench runs a copy at
+800 MHz for the fit. Every stage is timed from the edge that caused it, and a stage that does not end
+before the next input edge fails the fit. The fine sweep fails on any code step that is not positive.
+The detector's decisions must change exactly once over the skews.
 
 Two checks against the blocks bench are printed with the fit: the model's open-loop error at counts 0 and
 4 less the transistor open loops' (`model_closure0_ps`, `model_closure4_ps`).
