@@ -248,9 +248,11 @@ The acquisition scheme that answers R12 to R14 and R18 is described in ``doc/acq
      - Moderate
      - The ``rx`` bench drives RX_R from the replica cell.
      - ``rx`` bench. The replica's output stage was sharpened (16 legs behind three pre-driver
-       stages), so its edge into RX_R is 57, 88 and 39 ps against CK's 61 ps, and RX_R lags RX_T by
-       2.6, 5.4 and 0.5 ps at tt, ss_hot and ff_cold (was 10.3, 16.0 and 5.1). ss_hot misses the 3 ps
-       aim (``rx_edge`` in ``signoff/pending``).
+       stages), so its edge into RX_R is 57, 88 and 39 ps against CK's 61 ps, and RX_R lagged RX_T by
+       2.6, 5.4 and 0.5 ps at tt, ss_hot and ff_cold (was 10.3, 16.0 and 5.1). With the pad section
+       of R29 the lag is 1.9, 3.7 and 0.3 ps (rx bench, commit 535da9f). ss_hot misses the 3 ps aim
+       (``rx_edge`` in ``signoff/pending``), and the sharpening halved the copy's time constant
+       (P1 below).
    * - R22
      - SUM's set and reset paths differed by a gate, and FINE's bit 0 sat on stage 1 only.
      - Moderate
@@ -546,7 +548,11 @@ below lie in operation after it, at start-up, in the records and in the run time
      - The loop drew 9.48 mW at tt at count 9, which left the routed logic 0.52 mW of the 10 mW goal.
        The clock buffers drew 1.11 mW against 0.2 and the replica 1.28 against 0.9.
      - Moderate
-     - See ``doc/power.md``.
+     - The FBB buffer keeps its input stage, so RX_R's load is unchanged, and has a third of the output
+       stage, as it drives only the launch. The replica's pad section drives eight legs into half the
+       plate, the time constant of the sixteen legs before. The power bench at tt reads 9.17 mW
+       (was 9.77), the clock buffers 1.04 and the replica 0.92, and the loop at tt 8.88 mW at count 9
+       with every loop row met (``doc/power.md``). A reader new to the change found P1 to P4 below.
      - ``power_analog`` row at tt and the ``power_total_mw`` goal; power bench split.
    * - R30
      - The clean-clone CI run took 80 to 115 minutes and 502 CPU-minutes against an aim of 30 and a
@@ -569,3 +575,64 @@ below lie in operation after it, at start-up, in the records and in the run time
      - Moderate
      - None yet.
      - Not covered: ``track_reversals`` in ``signoff/pending``.
+
+Review of the power cuts
+------------------------
+
+The lighter FBB buffer and the replica pad section of R29 were read against the specification and the
+plan by a reader new to them, who ran copies of the replica and rx benches at tt and ss_hot, the rx
+bench at tt with cap high, and worked the cap corners by hand (schematic, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The output-stage copy runs at half the time constant of the stage it copies: one eighth of the
+       34 ohm, 2 pF stage is 272 ohm into 0.25 pF (68 ps), the cell 272 ohm into 0.125 pF (34 ps),
+       as were the sixteen legs into 0.25 pF before it (commit 740653b). Against a plain eighth, the
+       copy's OUTP crossing is 32.7 ps early at tt and 43.2 ps at ss_hot, so data from the real stage
+       would leave about 31 and 41 ps after CK while the loop reports +8.8 and -8.7 ps. A faithful
+       copy gives replica_ns about 1.05 ns at ss_hot against 1.0.
+     - Serious
+     - None yet. A pad section at the real time constant (four legs into 0.125 pF or eight into
+       0.25 pF), the delay won back in the pre-drivers for ss_hot, and RX_R's edge-shape lag carried in
+       the static-error budget. The plan's block table still says 0.25 pF.
+     - Not covered: ``replica_scaling`` in ``signoff/pending`` (a replica bench figure against a
+       scaled reference stage at three corners and both cap crossings, within 10 ps).
+   * - P2
+     - Records behind the cells: ``doc/acquisition.md`` gives the launch buffer difference as 32 ps
+       (now about 63 ps) and an entry bench table from before the lighter FBB buffer;
+       ``model/README.md`` puts the model's FBB within 12 ps of the transistors' (58 ps at tt now); the
+       rx figures of ``rx_edge`` and R21 were out of date.
+     - Low
+     - ``rx_edge`` and R21 now carry the new figures. The acquisition note and the model note are not
+       brought up to date yet, and the entry bench was not rerun.
+     - Review of the records; entry bench at tt (not run).
+   * - P3
+     - Some benches still load FBB with a stand-in (two gates and a plate in the rx bench, a 3 um plate
+       in the det bench, an open default buffer in the fit_det deck), and launch and freeze now balance
+       by about 30 ps of buffer difference cancelling against the launch's input-edge sensitivity, which
+       no bench prints.
+     - Low
+     - None yet: load FBB with the launch cell, as the power bench does, and print FB to the launch's
+       Q-like node against ICLK to the freeze twin's node.
+     - Not covered (``acquisition_centring``); the loop's count read at three corners.
+   * - P4
+     - The crossings predate both replica revisions. At tt with cap high RX_R lags RX_T by 3.2 ps.
+     - Low
+     - ``rx_edge`` lists tt_cap_high. The rx and replica benches at the other crossings are not rerun.
+     - ``make crossings`` (``crossings`` in ``signoff/pending``).
+
+Cases worked through with no fault: the pad time constant and both divider ratios over the cap corners
+(OUTP 33.6, 37.6 and 29.9 ps against 34.1, 38.0 and 30.5 ps for the sixteen legs); the AC divider ratio
+of 0.29 against the DC 0.278 (a tilt of about 0.5 mV in a half period); the pre-driver fanouts and gate
+loads in the comments; the clkbuf defaults, which rebuild the old netlist exactly; RX_R's load; the tt
+launch (FBB 22 ps earlier, the launch 1 ps, count 9 as before); replica_ns 0.991 ns at ss_hot. Not
+checked: the loop at ss_hot and ff_cold, the slow_cold, fast_hot_low and tt_cap_low crossings, mismatch
+runs and 533 MHz.
