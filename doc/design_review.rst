@@ -563,10 +563,11 @@ below lie in operation after it, at start-up, in the records and in the run time
        alternating channels inside each of nine search runs, the fine bench 8 with twelve static banks
        kept for the whole code-step run, each line sample 6. The det and fine benches now run their
        parts as separate decks side by side, the line bench ends each code's run after its last timed
-       edge, the blocks stage shares its count-0 deck with the model fit and trims its first pass
-       and fit decks, and device bypass is on. Every ngspice run takes one of a machine-wide set of
-       slots (one a core), so signoff may start more benches than there are cores without filling
-       the memory.
+       edge, and the blocks stage shares its count-0 deck with the model fit and trims its first pass,
+       fit decks and model runs. Every ngspice run takes one of a machine-wide set of slots (one a
+       core), so signoff may start more benches than there are cores without filling the memory.
+       Device bypass and a coarser line step were tried and not taken, as they moved figures
+       (``doc/failures.md``).
      - ``.ci/run`` prints ``ci_minutes`` and ``ci_cpu_minutes`` for its whole run, and the run time
        of each bench (README).
    * - R31
