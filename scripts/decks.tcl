@@ -24,13 +24,14 @@ foreach name $names {
     if {[catch {spice::finish $name} result]} {
         lappend failures $result
     } else {
-        lappend logs $name [lindex $result 0] [lindex $result 1]
+        lappend logs $name {*}$result
     }
 }
-foreach {name text seconds} $logs {
+foreach {name text seconds cpu} $logs {
     puts "DECK $name"
     puts $text
     puts [measure::figure ${name}_run_s $seconds]
+    puts [measure::figure ${name}_cpu_s $cpu]
 }
 if {[llength $failures]} {
     puts stderr [join $failures \n]

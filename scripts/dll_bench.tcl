@@ -11,6 +11,8 @@ if {$mode ni {blocks loop}} {
     exit 2
 }
 spice::setup
+# The loop bench's decks come first in the ngspice queue, then the blocks bench's (scripts/spice.tcl).
+set spice::priority [expr {$mode eq "loop" ? 0 : 1}]
 set vdd $::env(SIGNOFF_VDD)
 set corner $::env(SIGNOFF_CORNER)
 

@@ -15,6 +15,7 @@ namespace eval spice {
     # side, so every deck takes a slot before it starts.
     variable slot_folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         lemur-strobe-ngspice-slots]
+    variable priority 2  ;# 0 for the loop bench, 1 for the blocks bench, 2 for the others
 }
 
 proc spice::setup {} {
@@ -124,23 +125,55 @@ proc spice::Slots {} {
 }
 
 # Takes a free slot file and returns its path. The file holds this process's id and then the deck's
-# shell, which deletes it when ngspice ends.
+# shell, which deletes it when ngspice ends. Waiting decks queue by priority and then by arrival, so the
+# loop bench, whose two long decks come last, is not kept waiting behind a queue of short benches.
 proc spice::Acquire {} {
     variable slot_folder
-    file mkdir $slot_folder
+    variable priority
+    file mkdir [file join $slot_folder queue]
     set count [Slots]
+    set ticket [file join $slot_folder queue [format %d.%015d.%d $priority [clock milliseconds] [pid]]]
+    close [open $ticket w]
     while 1 {
+        set free {}
         for {set index 0} {$index < $count} {incr index} {
             set path [file join $slot_folder slot$index]
-            if {![catch {open $path {WRONLY CREAT EXCL}} handle]} {
-                puts $handle [pid]
-                close $handle
-                return $path
-            }
             Reclaim $path
+            if {![file exists $path]} {
+                lappend free $path
+            }
+        }
+        set rank [lsearch -exact [Queue] [file tail $ticket]]
+        if {$rank < 0} {
+            # A ticket lost to another process's clean-up is written again at the back of its priority.
+            close [open $ticket w]
+        } elseif {$rank < [llength $free]} {
+            foreach path $free {
+                if {![catch {open $path {WRONLY CREAT EXCL}} handle]} {
+                    puts $handle [pid]
+                    close $handle
+                    file delete -force $ticket
+                    return $path
+                }
+            }
         }
         after 500
     }
+}
+
+# The queue's tickets in their order, after those of ended processes are dropped.
+proc spice::Queue {} {
+    variable slot_folder
+    set live {}
+    foreach path [glob -nocomplain -directory [file join $slot_folder queue] *] {
+        set name [file tail $path]
+        if {![regexp {^\d+\.\d+\.(\d+)$} $name -> id] || ![file exists /proc/$id]} {
+            file delete -force $path
+            continue
+        }
+        lappend live $name
+    }
+    return [lsort -dictionary $live]
 }
 
 # A slot whose processes have all ended was left by a bench that was killed, and is freed. A file

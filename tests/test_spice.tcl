@@ -138,6 +138,34 @@ file mtime $second [expr {[clock seconds] - 60}]
 spice::Reclaim $second
 expect slot_kept {file exists $second} 1
 
+# QUEUE
+# Tickets sort by priority and then by arrival. Process 1 always lives; a ticket of an ended process
+# is dropped.
+set queue [file join $spice::slot_folder queue]
+file delete -force {*}[glob -nocomplain -directory $spice::slot_folder slot*]
+foreach name [list 2.000000000000300.1 0.000000000000900.1 1.000000000000100.1 2.000000000000200.2147483] {
+    close [open [file join $queue $name] w]
+}
+expect queue_order {spice::Queue} {0.000000000000900.1 1.000000000000100.1 2.000000000000300.1}
+expect queue_dead_dropped {file exists [file join $queue 2.000000000000200.2147483]} 0
+
+# An earlier ticket of the same priority holds back a later one while only one slot is free, and a
+# deck of a better priority gets it at once.
+file delete -force {*}[glob -nocomplain -directory $queue *]
+close [open [file join $queue 1.000000000000100.1] w]
+set env(LEMUR_NGSPICE_SLOTS) 1
+set taker [file join [pwd] build tests spice_taker.tcl]
+set handle [open $taker w]
+puts $handle [list source [file join $here .. scripts measure.tcl]]
+puts $handle [list source [file join $here .. scripts spice.tcl]]
+puts $handle [list set spice::slot_folder $spice::slot_folder]
+puts $handle {set spice::priority [lindex $argv 0]; puts [file tail [spice::Acquire]]}
+close $handle
+expect queue_holds_back {catch {exec timeout 3 tclsh $taker 1}} 1
+expect queue_best_first {exec timeout 3 tclsh $taker 0} slot0
+file delete -force {*}[glob -nocomplain -directory $queue *] [file join $spice::slot_folder slot0]
+expect queue_alone {exec timeout 3 tclsh $taker 2} slot0
+
 unset env(LEMUR_NGSPICE_SLOTS)
 set cores [spice::Slots]
 set env(OMP_NUM_THREADS) 1
