@@ -58,8 +58,8 @@ launch changes of the acquisition window raised CAPTURE and LAUNCH to 0.085 mW.
 
 ## Changes
 
-Two blocks were cut. Their ports are unchanged, and the three receivers still drive the same loads: a
-detector input and one clock buffer input stage each.
+Two blocks were cut. Their ports are unchanged, and each of the three receivers still drives a detector
+input and one clock buffer input stage of the same size.
 
 - **REPLICA pad section at one sixteenth of the output driver** (`cells/replica.sp`). The true side had
   sixteen legs into 0.25 pF. It now has eight legs (2.2 kohm each, 272 ohm in all) into about 0.125 pF,
@@ -78,10 +78,18 @@ detector input and one clock buffer input stage each.
   launch's SUM copy by about as much. FB to the launch's Q-like node therefore moves by +0.3, +1.4 and
   -2.5 ps at tt, ss_hot and ff_cold. Those figures come from scratch copies of the rx bench with the
   launch as the FBB load, a design aid and not a bench. In the loop at tt the accepted launch moved by
-  0.9 ps. The buffer draws 150 µW in place of 224 µW at tt. Every bench that instantiates the FBB buffer
+  0.9 ps. The capture bench at tt (`signoff sim signoff/dll.toml capture --corner tt`, commit 535da9f,
+  and the same deck with the old FBB buffer as a scratch copy) reads the same count in all twelve
+  acquisitions at 800 and 533 MHz. Its acquisition errors move by +0.01 to +0.05 unit. In that bench the
+  FBB buffer is driven from an 80 ps source edge through 40 ohm, not from RX_R. The capture bench was
+  not run at ss_hot or ff_cold. The buffer draws 150 µW in place of 224 µW at tt. Every bench that instantiates the FBB buffer
   passes the new widths: power, rx, det, capture, blocks_open_loop, blocks_forward, fit_path and entry.
-  The fit_det deck, which `scripts/model_fit.tcl` writes, still loads FB with a default clkbuf. That
-  buffer's output is open, and its input stage is the same.
+  The fit_det deck, which `scripts/model_fit.tcl` writes, still loads FB with a default clkbuf, whose
+  output is open there and whose input stage is the same. The FBB buffer's input stage is the same, but
+  its lighter mid node switches faster, so its Miller share of the load on RX_R changes a little. The det
+  bench at tt (`signoff sim signoff/dll.toml det --corner tt`, commit 535da9f) gives `det_offset_ps`
+  -0.42 ps. The same deck with the old FBB buffer (a scratch copy) gives +0.04 ps, as in the README.
+  `det_wrong_decisions` is 0 in both. The det bench was not run at ss_hot or ff_cold.
 
 Crowbar current was measured and is a minor share. The measurement is a scratch copy of the rx bench at
 tt on the cells of 535da9f, with sense sources on the drains of both stages of the ICLK and FBB buffers.
