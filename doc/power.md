@@ -82,8 +82,9 @@ input and one clock buffer input stage of the same size.
   and the same deck with the old FBB buffer as a scratch copy) reads the same count in all twelve
   acquisitions at 800 and 533 MHz. Its acquisition errors move by +0.01 to +0.05 unit. In that bench the
   FBB buffer is driven from an 80 ps source edge through 40 ohm, not from RX_R. The capture bench was
-  not run at ss_hot or ff_cold. The buffer draws 150 µW in place of 224 µW at tt. Every bench that instantiates the FBB buffer
-  passes the new widths: power, rx, det, capture, blocks_open_loop, blocks_forward, fit_path and entry.
+  not run at ss_hot or ff_cold. The buffer draws 150 µW in place of 224 µW at tt. Every bench that
+  instantiates the FBB buffer passes the new widths: power, rx, the det channels, capture, the blocks
+  open loop, blocks_forward, entry, line, linebuf, lineunit, handoff and standby.
   The fit_det deck, which `scripts/model_fit.tcl` writes, still loads FB with a default clkbuf, whose
   output is open there and whose input stage is the same. The FBB buffer's input stage is the same, but
   its lighter mid node switches faster, so its Miller share of the load on RX_R changes a little. The det
