@@ -38,23 +38,29 @@ loads; no block is drawn yet. Each table names the runs behind it. Rows that are
 `signoff/pending` with their reasons, and only a last line of `SIGNOFF PASS` is signed off, so this
 revision is not.
 
-The whole `.ci/run` on a clean clone of commit b7b5e73 (empty HOME, 2026-12-21) took 80 minutes and
-ended `SIGNOFF OPEN`: every failing item is on the pending list. The planted fine-bank and detector
-faults were caught, and the project's own tests gave 245 passed and 1 failed, the listed miss. The
-figures below come from the runs named under each table; the CI run gave the same figures for every
-row that the loop and blocks benches print.
+The whole `.ci/run` on a clean clone of commit a464e44 (empty HOME, 2026-12-21) took 53.0 minutes and
+382 CPU-minutes (`ci_minutes`, `ci_cpu_minutes`) and ended `SIGNOFF OPEN`: every failing item is on the
+pending list. The earlier clean-clone runs took 80 minutes (b7b5e73) and 115 minutes with 502 CPU-minutes
+(cd86085). The aims of 45 minutes and 250 CPU-minutes are not met (`ci_run_time` in `signoff/pending`),
+and the machine also carried other simulations for the first 12 minutes of the run. The planted fine-bank
+and detector faults were caught, and the project's own tests gave 302 passed and 1 failed, the listed
+miss. Every figure in the tables below is from that run unless a table names another.
 
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| loop (blocks included), s | 1006 | 818 | 1030 |
-| blocks, s | 435 | 428 | 449 |
-| linebuf, s | 448 | 422 | 556 |
-| det, s | 380 | 348 | 332 |
-| line, s (20 mismatch samples: 316 for the longest) | 325 | 284 | 357 |
-| fine, s | 298 | 293 | 324 |
-| standby, s | 108 | 162 | 217 |
+| Bench | tt | ss_hot | ff_cold | minutes |
+|---|---|---|---|---|
+| loop (blocks stage included), s | 1292 | 1330 | 1739 | 60 |
+| blocks, s | 1219 | 1245 | 1275 | 45 |
+| line, s (20 mismatch samples at tt: 1162 for the longest) | 468 | 461 | 549 | 40 |
+| linebuf, s | 628 | 603 | 805 | 40 |
+| standby, s | 508 | 533 | 357 | 30 |
+| fine, s | 239 | 283 | 329 | 30 |
+| det, s | 293 | 205 | 142 | 30 |
 
-Wall times of that CI run, with benches running side by side.
+Wall times of that run, from the CI log. Every ngspice run waits for one of eight shared slots, with the
+loop's decks first and the blocks bench's next, so a bench's wall time includes its wait. The blocks bench
+ran against a limit of 40 minutes then, which is now 45 to keep it a factor of two under. Its CPU time is
+545, 526 and 666 s a run (`blocks_cpu_s`), and each line run took about 360 CPU-seconds (450 at
+ff_cold). The profile behind the cuts is in `doc/design_review.rst` (R30).
 
 ### Loop
 
@@ -65,58 +71,60 @@ described in `doc/acquisition.md`.
 
 | Figure (loop bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Initial error, ps | | +317 | +198 | +281 |
-| Count read / count the held line needs at code 16 | | 9 / 9.5 | 3 / 2.8 | 3 / 2.6 |
+| Initial error, ps | | +317 | +198 | +280 |
+| Count the held line needs at code 16 / final count | | 9.5 / 9 | 2.8 / 3 | 2.6 / 3 |
 | Coarse lock, cycles (from the MUX switch) | coarse_lock, at most 4 | 4 (5.1) | 4 (4.9) | 3 (4.2) |
 | Lock, cycles | lock_typical (tt) and lock_corners, at most 36 | 20 | 19 | 10 |
-| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | +9.3, -8.3 | -4.2, -6.2 | -0.6, +3.8 |
-| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | 27.3, 32.5 | 32.1, 28.8 | 24.9, 12.2 |
-| Fine codes seen in the TRACK run | own row track_dither_codes, at least 2 | 4 | 3 | 3 |
-| Final count and code | | 9, 25 | 3, 21 | 3, 9 |
-| Analog power, mW | power_analog, at most 10 at tt | 9.48 | 8.45 | 9.11 |
+| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | +8.8, -8.7 | -3.9, +2.7 | +1.3, +5.7 |
+| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | 27.3, 32.4 | 32.1, 19.8 | 24.9, 20.4 |
+| Fine codes seen in the TRACK run | own row track_dither_codes, at least 2 | 4 | 2 | 4 |
+| Final code | | 25 | 21 | 11 |
+| Analog power, mW | power_analog, at most 10 at tt | 8.88 | 7.86 | 8.51 |
 | DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.1 | +3.2 |
-| Model against transistors, worst cycle, ps | model_agreement, at most 60 | 51.5 | 325.9 (missed) | 999 (missed) |
+| Model against transistors, worst cycle, ps | model_agreement, at most 60 | 51.1 | 325.7 (missed) | 999 (missed) |
 
-Run: `signoff sim signoff/dll.toml loop --corner tt,ss_hot,ff_cold -j 3` on commit 8bcef28, 2026-12-21;
-each corner's printed output is in `doc/runs/`. The model truncates its count read, and the cells now
-read 0.2 to 0.45 unit high at ss_hot and ff_cold, so the two take different counts there
-(`acquisition_centring`, review findings W3 and W4). Two more transistor runs lock, both on commit
+All from the CI run of a464e44 (schematic). The analog power at tt was 9.48 mW before the replica pad
+section and the lighter FBB buffer (`doc/power.md`), so the routed logic now has 1.12 mW of the 10 mW
+goal. The model and the cells part about three cycles before the freeze, where SUM is held reset and
+the MUX switches (review finding R27, `model_agreement`). Two more transistor runs lock, both on commit
 a858583 and recorded in `doc/runs/`: the loop at 533 MHz and ss_hot from +300 ps (count 11 read where
 11.3 is needed, coarse lock 4 cycles, lock 27 cycles, static error -9.6 ps) and an acquisition started
-from lock at ss_hot (`PRESET=0`, count 3, lock 19 cycles).
+from lock at ss_hot (`PRESET=0`, count 3, lock 19 cycles). They were not run again on the present
+replica and FBB buffer.
 
 ### Blocks and model
 
-| Figure (blocks stage of the loop bench) | Row and limit | tt | ss_hot | ff_cold |
+| Figure (blocks bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Unit delay, ps | unit_delay, at most 110, stretch | 106.4 | 137.5 (missed) | 78.4 |
+| Unit delay, ps | unit_delay, at most 110, stretch | 106.4 | 137.4 (missed) | 78.4 |
 | Fine range, ps | fine_range, at least 143, stretch | 299.6 | 416.2 | 188.7 |
-| Replica delay, ns | replica_delay, at most 1.0 | 0.698 | 0.993 | 0.501 |
-| Line reach, ns | line_reach, at least 1.875 | 4.19 | 5.32 | 3.07 |
+| Replica delay, ns | replica_delay, at most 1.0 | 0.697 | 0.991 | 0.500 |
+| Line reach, ns | line_reach, at least 1.875 | 4.19 | 5.32 | 3.06 |
 | VREG at the operating count, V (unloaded) | | 1.667 (1.777) | 1.654 (1.702) | 1.764 (1.835) |
 | Model lock from reset at 533 / 800 MHz, cycles | lock_reset_533, lock_reset_800, at most 400 | 131 / 132 | 172 / 132 | 131 / 131 |
 
-The figures come from the blocks stage of the loop run above (commit 8bcef28). The model's locks from
-reset are model figures, from `tclsh model/run.tcl` with the parameters that the same run fitted. The
-replica delay at ss_hot is 7 ps inside its limit, after the replica's output stage was sharpened to
-bring RX_R within a few ps of RX_T.
+The locks from reset are model figures, from the model that the same run fitted; the rest are from the
+schematic. The replica delay at ss_hot is 9 ps inside its limit only because the replica's output-stage
+copy runs at half the time constant of the stage it copies (review finding P1, `replica_scaling`); a
+faithful copy would give about 1.05 ns.
 
 ### Line, supply, detector and fine bank
 
 | Figure (bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.7 (missed) | 41.1 (missed) | 48.5 |
-| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 12.5 | 25.7 | 8.6 |
-| Detector offset, ps (det) | own row det_offset, within ±5 | +0.04 | -0.16 | +0.03 |
+| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 12.6 | 25.7 | 8.6 |
+| Detector offset, ps (det) | own row det_offset, within ±5 | -0.42 | -0.60 | -0.31 |
 | Wrong decisions (det) | own row det_decisions, 0 | 0 | 0 | 0 |
 | Code change without a glitch (fine) | own row fine_glitch_free, 1 | 1 | 0 (missed) | 1 |
 | Standby current, uA (standby) | standby, at most 50, stretch | 80.6 (missed) | 43.0 | 199.2 (missed) |
 
-All figures in this table are from the CI run of commit b7b5e73 on a clean clone. At ss_hot the duty
-at code 31 loses 6 % in the fine bank, whose banked nodes do not settle there (`fine_settling`); codes
-0 and 16 give 47.5 and 47.3 %. The 3 sigma band of the line bench's 20 mismatch samples at tt runs from
-41.3 to 50.6 % (duty_mismatch, not met); with the mismatch in the lines alone the duty spreads by 3.7 %
-at 3 sigma against the architecture's 2 % (study deck, `doc/failures.md`).
+All from the CI run of a464e44 (schematic). At ss_hot the duty at code 31 loses 6 % in the fine bank,
+whose banked nodes do not settle there (`fine_settling`); codes 0 and 16 give 47.5 and 47.3 %. The 3
+sigma band of the line bench's 20 mismatch samples at tt runs from 40.2 to 51.0 % (duty_mismatch, not
+met); with the mismatch in the lines alone the duty spreads by 3.7 % at 3 sigma against the
+architecture's 2 % (study deck, `doc/failures.md`). The detector offset moved from about +0.04 ps with
+the lighter FBB buffer, whose mid node loads RX_R a little differently (`doc/power.md`).
 
 ### Logic
 
@@ -124,8 +132,8 @@ The logic bench (Verilator, `logic_bench`) runs 74 cases around its loop model w
 parameters of `model/params_*.inc` and fails 1, `temperature_walk_ff_cold_800`, listed in `tests/misses`
 with its cause: the case checks the error on the tick its drift stops, where TRACK lags a ramp of
 0.81 ps a tick by one LSB plus 0.2 ps (`doc/logic.md`). The Icarus reset test (`logic_reset`) finds no
-unknown output, and the re-acquisition test (`reacquire`) no failure. These are from
-`tclsh tests/run_tests.tcl` on commit 8bcef28 (2026-12-21).
+unknown output, and the re-acquisition test (`reacquire`) no failure. These are from the CI run of
+a464e44.
 
 ## Planted faults
 
@@ -140,17 +148,16 @@ drawn line16.
 | `fine_stages_wide` | fine-bank stage 1 and stage 2 drawn four times as wide | `lock_reset_800` | LSB 2.51 ps (tt) and 3.95 ps (ss_hot), against 13.03 ps without the fault at ss_hot; the model does not lock from reset at 800 MHz (999 cycles, 122 without the fault at ss_hot) |
 | `det_fb_pmos_narrow` | the PMOS of the second FB inverter in the detector drawn at the NMOS width | `det_offset` | EARLY never asserted over the ±16 ps search, so `det_offset_ps` is 491.5 and 16 of 32 decisions are wrong (tt and ff_cold) |
 
-The figures are from the schematic, run on patched and clean copies on 2026-12-20 with
+The figures in the table are from the schematic, run on patched and clean copies on 2026-12-20 with
 `signoff sim signoff/dll.toml blocks --corner tt` and `--corner ss_hot` (fine bank),
 `signoff sim signoff/dll.toml det --corner tt` and the det_offset row alone at ff_cold (detector), and
-`signoff sim signoff/dll.toml logic_bench` (logic, which bears on no corner). The fine-bank fault was not
-run at ff_cold, and the detector fault not at ss_hot, where the det bench passed its 20 minutes on a
-loaded machine.
+`signoff sim signoff/dll.toml logic_bench` (logic, which bears on no corner).
 
-The logic fault can't be judged yet, because `logic_bench` fails without it too (one listed miss), and
-it stands in `signoff/pending` until that row passes. The fine-bank and detector faults were caught in
-the CI run of b7b5e73, where the clean model locks from reset at every corner. `signoff run signoff/dll.toml --only faults` was not
-run whole, because it first reruns every row of the specification at every corner on a clean copy.
+In the CI run of a464e44 the fine-bank and detector faults were caught. With the fine-bank fault the
+model does not lock from reset at 800 MHz at ss_hot and ff_cold (999 cycles), while at tt it still locks
+in 99 cycles, so the row catches it at two corners of three. With the detector fault `det_offset_ps` is
+491 ps at all three corners. The logic fault can't be judged yet, because `logic_bench` fails without it
+too (one listed miss), and it stands in `signoff/pending` until that row passes.
 
 ## Set-up and use
 

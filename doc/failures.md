@@ -402,6 +402,11 @@ schematic unless marked as model figures.
   bench's `ripple_delay_pp_ps` at tt fell from 12.5 to 8.3 ps, because the few mV of ripple on VREG sit
   within the bypass tolerance and the line's devices were not re-evaluated on them. The line bench's duty
   at ss_hot moved by 0.12 %. Bypass is not used.
+- **The fine bench's glitch figure moved with the split.** With the code-step banks and their four reference
+  banks in a deck of their own, apart from the eight other static banks, `fine_glitch_ps` at ss_hot reads
+  119 ps where the single deck read 16 (CI run of a464e44); tt and ff_cold stay at 0, and the static-code
+  figures agree within 0.2 ps. The row fails at ss_hot either way. A likely cause is the time steps, which
+  the other banks' edges set in the single deck and no longer do, but this was not run.
 - **Coarser steps in the line bench.** A 20 ps step limit in place of 10 ps cut the line bench's CPU time
   by about 30 %, but moved the duty by +0.26 % at tt and +0.31 % at ss_hot, toward 50 %. The 10 ps limit
   is kept.
