@@ -569,7 +569,10 @@ below lie in operation after it, at start-up, in the records and in the run time
        Device bypass and a coarser line step were tried and not taken, as they moved figures
        (``doc/failures.md``).
      - ``.ci/run`` prints ``ci_minutes`` and ``ci_cpu_minutes`` for its whole run, and the run time
-       of each bench (README).
+       of each bench (README). The clean-clone run of a464e44 took 53.0 minutes and 382 CPU-minutes,
+       so the aims of 45 and 250 are not met (``ci_run_time`` in ``signoff/pending``). Each ngspice run
+       also takes more CPU time when eight share the machine's memory (a loop deck 765 s at tt against
+       478 s in the run of b7b5e73), and the line bench's 23 runs are a third of the total.
    * - R31
      - The TRACK deck at tt climbs codes 22 to 25 in its four ticks with no reversal, so its jitter and
        code count measure the approach; ss_hot and ff_cold start a count below their settled one.
