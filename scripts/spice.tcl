@@ -145,7 +145,8 @@ proc spice::Acquire {} {
         }
         set rank [lsearch -exact [Queue] [file tail $ticket]]
         if {$rank < 0} {
-            # A ticket lost to another process's clean-up is written again at the back of its priority.
+            # A ticket deleted by another process's clean-up is written again under its own name, so
+            # it keeps its place in the queue.
             close [open $ticket w]
         } elseif {$rank < [llength $free]} {
             foreach path $free {
