@@ -617,7 +617,7 @@ bench at tt with cap high, and worked the cap corners by hand (schematic, 2026-1
      - Low
      - ``rx_edge`` and R21 now carry the new figures. The acquisition note and the model note are not
        brought up to date yet, and the entry bench was not rerun.
-     - Review of the records; entry bench at tt (not run).
+     - Not covered: ``review_records`` in ``signoff/pending``; entry bench at tt (not run).
    * - P3
      - Some benches still load FBB with a stand-in (two gates and a plate in the rx bench, a 3 um plate
        in the det bench, an open default buffer in the fit_det deck), and launch and freeze now balance
@@ -626,7 +626,8 @@ bench at tt with cap high, and worked the cap corners by hand (schematic, 2026-1
      - Low
      - None yet: load FBB with the launch cell, as the power bench does, and print FB to the launch's
        Q-like node against ICLK to the freeze twin's node.
-     - Not covered (``acquisition_centring``); the loop's count read at three corners.
+     - Not covered (``acquisition_centring`` in ``signoff/pending``); the loop's count read at three
+       corners.
    * - P4
      - The crossings predate both replica revisions. At tt with cap high RX_R lags RX_T by 3.2 ps.
      - Low

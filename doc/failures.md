@@ -609,6 +609,17 @@ schematic unless marked as model figures.
   deck files of their own now (`benches/fit_*.sp`).
 - **Blocks bench past its limit.** On a loaded machine the blocks bench with the model fit and the runs
   from reset took over 10 minutes at tt. Its limit is 20 minutes and the loop's 40.
+- **One ngspice slot under signoff.** The shared slots were counted with `nproc`, which follows the
+  OMP_NUM_THREADS=1 that signoff sets for its tools, so every bench run through signoff got one slot and
+  the decks of the det, fine and standby benches waited on each other. The count is now taken with those
+  variables unset, and a test holds it to the count without them.
+- **Lighter first-pass decks that moved VREG.** A first-pass hold deck cut like the open loops moved the
+  backward unit by 0.74 % at ss_hot, a first pass at tck/50 moved VREG by 0.84 mV there, and a first-pass
+  unit taken from the count-4 line was 5 % off. The first pass keeps the whole hold deck at tck/100 and
+  open loops of 5.2 cycles, which move VREG by at most 0.3 mV.
+- **Standby operating point by transient.** To skip the standby bench's slow gmin stepping, `optran 0 0
+  0 100p 10n 0` found a state with VREG at 0.17 V and 716 uA, far from the 80.6 uA of the operating point
+  at tt. The bench keeps its operating point.
 
 ## Power
 
