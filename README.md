@@ -83,7 +83,8 @@ described in `doc/acquisition.md`.
 | DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.1 | +3.2 |
 | Model against transistors, worst cycle, ps | model_agreement, at most 60 | 51.1 | 325.7 (missed) | 999 (missed) |
 
-All from the CI run of a464e44 (schematic). The analog power at tt was 9.48 mW before the replica pad
+All from the CI run of a464e44: the schematic, and in the last row the model fitted in the same run against
+it. The analog power at tt was 9.48 mW (loop bench, schematic, commit 8bcef28) before the replica pad
 section and the lighter FBB buffer (`doc/power.md`), so the routed logic now has 1.12 mW of the 10 mW
 goal. The model and the cells part about three cycles before the freeze, where SUM is held reset and
 the MUX switches (review finding R27, `model_agreement`). Two more transistor runs lock, both on commit
