@@ -41,8 +41,9 @@ revision is not.
 The whole `.ci/run` on a clean clone of commit a464e44 (empty HOME, 2026-12-21) took 53.0 minutes and
 382 CPU-minutes (`ci_minutes`, `ci_cpu_minutes`) and ended `SIGNOFF OPEN`: every failing item is on the
 pending list. The earlier clean-clone runs took 80 minutes (b7b5e73) and 115 minutes with 502 CPU-minutes
-(cd86085). The aims of 45 minutes and 250 CPU-minutes are not met (`ci_run_time` in `signoff/pending`),
-and the machine also carried other simulations for the first 12 minutes of the run. The planted fine-bank
+(cd86085). The aims of 45 minutes and 250 CPU-minutes are not met (`ci_run_time` in `signoff/pending`).
+The machine also carried other simulations for the first 12 minutes of that run; a second clean-clone run,
+of 8667c66 on an otherwise idle machine, took 51.7 minutes and 392 CPU-minutes with the same verdict. The planted fine-bank
 and detector faults were caught, and the project's own tests gave 302 passed and 1 failed, the listed
 miss. Every figure in the tables below is from that run unless a table names another.
 
