@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here spice.tcl]
 source [file join $here model_fit.tcl]
+source [file join $here stage.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {blocks loop}} {
@@ -244,76 +245,112 @@ proc finish_blocks {} {
 
 proc print_rail {rail seconds} {
     dict with rail {}
-    puts [measure::figure vreg_idle_v $idle]
-    puts [measure::figure line_current_ua $current0 1e6]
-    puts [measure::figure line_current_per_count_ua $per_count 1e6]
-    puts [measure::figure vreg_count $count]
-    puts [measure::figure vreg_v $level]
-    puts [measure::figure blocks_total_s $seconds]
+    say [measure::figure vreg_idle_v $idle]
+    say [measure::figure line_current_ua $current0 1e6]
+    say [measure::figure line_current_per_count_ua $per_count 1e6]
+    say [measure::figure vreg_count $count]
+    say [measure::figure vreg_v $level]
+    say [measure::figure blocks_total_s $seconds]
 }
 
 proc print_blocks {blocks} {
     global frequency_mhz tck tck_800
     dict with blocks {}
-    puts [measure::figure clock_mhz $frequency_mhz]
-    puts [measure::figure unit_ps $unit 1e12]
-    puts [measure::figure unit_fwd_ps $fwd 1e12]
-    puts [measure::figure unit_bwd_ps $bwd 1e12]
-    puts [measure::figure unit_mismatch_pct [expr {100.0 * ($fwd - $bwd) / $unit}]]
-    puts [measure::figure count0_ps $count0 1e12]
-    puts [measure::figure line_full_ns $line_full 1e9]
-    puts [measure::figure fine_range_ps $fine_range 1e12]
-    puts [measure::figure replica_ns $replica 1e9]
-    puts [measure::figure line_reach_ns [expr {$line_full + $replica}] 1e9]
-    puts [measure::figure path_error_ps $path_error 1e12]
-    puts [measure::figure path4_error_ps $path4_error 1e12]
-    puts [measure::figure path_delay_ps $path_delay 1e12]
-    puts [measure::figure path4_delay_ps $path4_delay 1e12]
+    say [measure::figure clock_mhz $frequency_mhz]
+    say [measure::figure unit_ps $unit 1e12]
+    say [measure::figure unit_fwd_ps $fwd 1e12]
+    say [measure::figure unit_bwd_ps $bwd 1e12]
+    say [measure::figure unit_mismatch_pct [expr {100.0 * ($fwd - $bwd) / $unit}]]
+    say [measure::figure count0_ps $count0 1e12]
+    say [measure::figure line_full_ns $line_full 1e9]
+    say [measure::figure fine_range_ps $fine_range 1e12]
+    say [measure::figure replica_ns $replica 1e9]
+    say [measure::figure line_reach_ns [expr {$line_full + $replica}] 1e9]
+    say [measure::figure path_error_ps $path_error 1e12]
+    say [measure::figure path4_error_ps $path4_error 1e12]
+    say [measure::figure path_delay_ps $path_delay 1e12]
+    say [measure::figure path4_delay_ps $path4_delay 1e12]
 
     # COUNT THE OPEN LOOP NEEDS
-    puts [measure::figure needed_count [measure::needed_count $path_delay $path4_delay $bwd $tck_800]]
+    say [measure::figure needed_count [measure::needed_count $path_delay $path4_delay $bwd $tck_800]]
     if {$frequency_mhz != 800} {
         set name needed_count_[expr {round($frequency_mhz)}]
-        puts [measure::figure $name [measure::needed_count $path_delay $path4_delay $bwd $tck]]
+        say [measure::figure $name [measure::needed_count $path_delay $path4_delay $bwd $tck]]
     }
-    puts [measure::figure blocks_run_s $seconds]
+    say [measure::figure blocks_run_s $seconds]
 }
 
 # CPU seconds of every deck run so far, each and in all.
 proc print_cpu {decks} {
     set total 0
     dict for {name seconds} $decks {
-        puts [measure::figure ${name}_cpu_s $seconds]
+        say [measure::figure ${name}_cpu_s $seconds]
         set total [expr {$total + $seconds}]
     }
-    puts [measure::figure blocks_cpu_s $total]
+    say [measure::figure blocks_cpu_s $total]
 }
 
-set started [clock milliseconds]
-set rail [first_pass [regulator_curve]]
-set decks {hold forward path path4 fine}
-if {$tck == $model_fit::tck} {
-    set model_fit::path_deck path
-} else {
-    set model_fit::path_deck fit_path
-    lappend decks fit_path
+# The stage's printed lines, kept so that a bench that reads the stage prints them too.
+set stage_lines {}
+proc say {line} {
+    lappend ::stage_lines $line
 }
-start_decks $decks [dict get $rail level] second
-model_fit::start
-set blocks [finish_blocks]
-dict set blocks vreg [dict get $rail level]
-dict set blocks vreg_loop [loop_level $rail $blocks]
-print_blocks $blocks
-print_rail $rail [expr {([clock milliseconds] - $started) / 1000.0}]
-puts [measure::figure vreg_loop_v [dict get $blocks vreg_loop]]
-set fit [model_fit::finish $blocks]
-model_fit::print $fit
+
+proc blocks_stage {} {
+    global tck started
+    set rail [first_pass [regulator_curve]]
+    set decks {hold forward path path4 fine}
+    if {$tck == $model_fit::tck} {
+        set model_fit::path_deck path
+    } else {
+        set model_fit::path_deck fit_path
+        lappend decks fit_path
+    }
+    start_decks $decks [dict get $rail level] second
+    model_fit::start
+    set blocks [finish_blocks]
+    dict set blocks vreg [dict get $rail level]
+    dict set blocks vreg_loop [loop_level $rail $blocks]
+    print_blocks $blocks
+    print_rail $rail [expr {([clock milliseconds] - $started) / 1000.0}]
+    say [measure::figure vreg_loop_v [dict get $blocks vreg_loop]]
+    set fit [model_fit::finish $blocks]
+    foreach line [model_fit::print $fit] {
+        say $line
+    }
+    print_cpu [dict merge $spice::cpu $model_fit::cpu]
+    set params [stage::Read [dict get $fit params]]
+    return [dict create blocks $blocks fit $fit params $params lines $::stage_lines folder $spice::folder]
+}
+
+# SHARED STAGE
+# The blocks and loop benches at a corner share one run of the stage (scripts/stage.tcl). The loop's
+# model comparison reads the parameter file from its own folder, so a bench that reads the stage
+# writes the file there.
+set started [clock milliseconds]
+set key [stage::key [stage::inputs $spice::root $spice::header $spice::netlist \
+    {scripts/* benches/blocks_* benches/fit_* cells/* model/* rtl/*} [stage::settings {FREQ}]]]
+lassign [stage::share [file join $spice::root build blocks_stage $key] {blocks_stage}] how stage
+set blocks [dict get $stage blocks]
+set fit [dict get $stage fit]
+if {$how eq "read"} {
+    puts "blocks: the blocks stage was read from the run in [dict get $stage folder] (key $key)"
+    dict set fit params [file join $spice::folder params_$corner.inc]
+    stage::Write [dict get $fit params] [dict get $stage params]
+} else {
+    puts "blocks: the blocks stage ran here (key $key)"
+}
+foreach line [dict get $stage lines] {
+    puts $line
+}
+puts [measure::figure blocks_stage_read [expr {$how eq "read"}]]
 if {$mode eq "blocks"} {
     model_fit::reset_runs [dict get $fit params]
-    print_cpu [dict merge $spice::cpu $model_fit::cpu]
+    dict for {name seconds} $model_fit::cpu {
+        puts [measure::figure ${name}_cpu_s $seconds]
+    }
     exit 0
 }
-print_cpu $spice::cpu
 
 # LOOP
 source [file join $here loop.tcl]

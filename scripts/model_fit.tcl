@@ -377,11 +377,14 @@ proc model_fit::finish {blocks} {
         seconds [expr {max($path_s, $fine_s, $det_s)}]]
 }
 
+# The fit's figure lines, for the bench to print.
 proc model_fit::print {result} {
+    set lines {}
     foreach {name value} [dict get $result figures] {
-        puts [measure::figure $name $value [expr {[string match *_ps $name] ? 1e12 : 1}]]
+        lappend lines [measure::figure $name $value [expr {[string match *_ps $name] ? 1e12 : 1}]]
     }
-    puts [measure::figure model_fit_run_s [dict get $result seconds]]
+    lappend lines [measure::figure model_fit_run_s [dict get $result seconds]]
+    return $lines
 }
 
 # MODEL RUNS
