@@ -375,6 +375,29 @@ schematic unless marked as model figures.
 | Deterministic jitter, ps p-p | 0.15 | 0.17 |
 | Analog power, mW | 9.289 | 9.290 |
 
+We later measured what the cap buys by running the loop bench at tt with the cap of both loop decks at
+tCK/200, tCK/140 and tCK/100 and the blocks decks unchanged (`signoff sim signoff/dll.toml loop --corner
+tt --samples 0`, 4ebc042, 2026-12-21, schematic). A larger cap delays every replica and output edge,
+already in the pre-roll where the codes are fixed, so the cap holds the absolute delay and not the jitter.
+At tCK/140 the CK-to-replica errors rose by 0.7 to 1.4 ps and the CK-to-output delays by 0.5 to 1.2 ps,
+while both jitter figures moved by 0.02 ps and no count, code or cycle figure changed. At tCK/100 the
+errors rose by 1.9 to 3.8 ps. That held run cycles 20 to 26 just above the 25 ps lock tolerance, so lock
+moved from 20 to 27 cycles, and the last TRACK tick went down a code instead of up. Neither cap keeps
+every cycle within 0.3 ps, so the cap stays at tCK/200. The CPU time falls more slowly than the time
+points, because each point at a larger cap takes more Newton iterations and more steps are rejected.
+
+| Loop bench at tt, schematic (2026-12-21) | tCK/200 | tCK/140 | tCK/100 |
+|---|---|---|---|
+| Loop deck time points (rejected) | 9,620 (0) | 6,948 (36) | 5,562 (266) |
+| Loop deck Newton iterations | 34,493 | 27,204 | 22,891 |
+| Transient CPU time of loop and dither decks, s | 835 + 709 | 688 + 576 | 539 + 451 |
+| Lock, cycles | 20 | 20 | 27 |
+| Static error (loop, TRACK), ps | 8.84, -8.67 | 10.19, -7.47 | 5.35, -11.04 |
+| Deterministic jitter (loop, TRACK), ps p-p | 27.27, 32.44 | 27.26, 32.42 | 10.02, 24.91 |
+| TRACK codes | 4 | 4 | 3 |
+| Largest move of a cycle's error (loop, TRACK), ps | reference | 1.43, 1.28 | 3.77, -18.26 |
+| Largest move of a cycle's delay (loop, TRACK), ps | reference | 1.16, 0.99 | 3.14, -18.81 |
+
 - **VREG drooped through the loop run** (R20). The loop preset VREG from the count-31 hold deck, whose
   VREG was still at its unloaded level (1.748 V at tt) because the follower only sources current. Once
   the loop held count 11 the follower was nearly off and 620 pF carried the lines, so VREG fell with a
