@@ -99,7 +99,8 @@ adac [dacq dc4 dc3 dc2 dc1 dc0 dld dtd31 dtd30 dtd29 dtd28 dtd27 dtd26 dtd25 dtd
 .ic v(xdll.xcapture.x_32)=0
 
 * ANALYSIS
-* Most time steps sit at the cap of 200 a cycle, which jitter needs, so the cap sets the run time.
+* Most time steps sit at the cap of 200 a cycle, so the cap sets the run time. It holds the delays: at
+* tck/140 every replica and output edge came 0.5 to 1.4 ps later at tt (doc/failures.md).
 * The Newton tolerances are eased (reltol twice, abstol 100 times and vntol 10 times the defaults) to
 * save iterations. On the tt schematic run that moved no edge by more than 0.11 ps.
 .options method=trap klu reltol=2e-3 abstol=1e-10 vntol=1e-5
