@@ -5,7 +5,6 @@ Line: DLLCLKT duty at count 16 and 800 MHz, fine codes 0, 16 and 31, @CORNER@
 
 .options method=trap klu
 .param tck=1.25n t_ck0=200p
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=1
 
 * SUPPLIES
 vdd vpwr 0 {vdd}
@@ -125,12 +124,17 @@ xs30_p s30_y s30 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.
 xs31_n s31_y s31 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs31_p s31_y s31 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
+* FINE CODE
+* The measured run steps the code from 0 to 16 at SWITCH16 and from 16 to 31 at SWITCH31. The
+* line-current run holds code 16.
+.param c4_start=1 switch16=1 switch31=2 code_edge=30p
+vc0 c0 0 pwl(0 0 {switch31} 0 {switch31+code_edge} {vdd})
+vc1 c1 0 pwl(0 0 {switch31} 0 {switch31+code_edge} {vdd})
+vc2 c2 0 pwl(0 0 {switch31} 0 {switch31+code_edge} {vdd})
+vc3 c3 0 pwl(0 0 {switch31} 0 {switch31+code_edge} {vdd})
+vc4 c4 0 pwl(0 {vdd*c4_start} {switch16} {vdd*c4_start} {switch16+code_edge} {vdd})
+
 * OUTPUT PATH
-vc0 c0 0 {vdd*bit0}
-vc1 c1 0 {vdd*bit1}
-vc2 c2 0 {vdd*bit2}
-vc3 c3 0 {vdd*bit3}
-vc4 c4 0 {vdd*bit4}
 xsum a0r a0f iclk 0 0 q vpwr 0 sum
 xfine q fout c0 c1 c2 c3 c4 vpwr 0 fine
 xsplit fout outt outb vpwr 0 split
@@ -155,7 +159,7 @@ sset vreg vreg_set set_on 0 preset_switch
 xvregdc vddl vreg_dc 0 vreg
 rlines_dc vreg_dc 0 1g
 
-.tran 2p 16.75n 0 10p
+.tran 2p 31.25n 0 10p
 
 .control
 save v(vreg) v(vpwr) v(dllclkt) v(a0r) v(a0f) v(iclk) v(iclkb) v(q) v(fout) v(outt) i(vlines) v(vreg_dc)
@@ -177,10 +181,16 @@ meas tran lines_level avg v(vreg) from=$&load_from to=$&load_to
 let load = lines_level / lines_current
 set release = "$&load_from"
 
-* RUN LENGTH
-* Each code's run ends 9.3 cycles after this run's first DLLCLKT rise: the fifth timed rise comes at
-* most 8.5 cycles after the first one, and the lower VREG of the measured runs makes their first rise
-* later by well under a cycle. A run that ends too early leaves r5 unset and prints no figures.
+* SEGMENTS
+* One measured run takes the codes in turn. Each switch comes a quarter cycle after a rise of this
+* run's DLLCLKT, where no DLLCLKT edge of the codes either side and no SUM output edge (on which the
+* fine latches open and close) lies within 80 ps at tt, ss_hot or ff_cold. Code 0 is timed from 3.5
+* cycles after its first rise, as in a run of its own, so its fifth timed rise comes at most 0.2 ns
+* before the rise eight cycles after this run's first one. Codes 16 and 31 are timed from two cycles
+* after their switch, because every edge from the second one on is settled at tt. At ss_hot the lines'
+* duty still drifts and a code creeps for several cycles after a step, so codes 16 and 31 read 0.07 and
+* 0.42 % lower there than in runs of their own (doc/failures.md). A segment whose fifth timed rise falls
+* after the next switch or after the end of the run prints no figures.
 let half_out = v(vpwr)[0] / 2
 let pre_first = -1
 meas tran pre_first when v(dllclkt)=$&half_out rise=1
@@ -188,8 +198,13 @@ if pre_first < 0
   echo "line: DLLCLKT did not rise within 8 ns"
   quit
 end
-let code_stop = pre_first + 9.3 * 1.25e-9
-set code_stop = "$&code_stop"
+set settle_cycles = 2
+let switch16 = pre_first + 8.25 * 1.25e-9
+let switch31 = switch16 + ($settle_cycles + 5) * 1.25e-9
+let run_stop = switch31 + ($settle_cycles + 5.25) * 1.25e-9
+set switch16 = "$&switch16"
+set switch31 = "$&switch31"
+set run_stop = "$&run_stop"
 
 * EQUILIBRIUM
 alter rlines_dc = $&load
@@ -201,123 +216,79 @@ set spread = 0
 set drift = 0
 set failed = 0
 
-* CODE 0
-alterparam bit0 = 0
-alterparam bit1 = 0
-alterparam bit2 = 0
-alterparam bit3 = 0
-alterparam bit4 = 0
+* MEASURED RUN
+alterparam c4_start = 0
+alterparam switch16 = $switch16
+alterparam switch31 = $switch31
 alterparam release = $release
 reset
 alter vset = $preset
-tran 2p $code_stop 0 10p
+tran 2p $run_stop 0 10p
 meas tran vreg_first find v(vreg) at=10p
-echo "line: code 0 starts VREG at $&vreg_first V"
+echo "line: the measured run starts VREG at $&vreg_first V"
 let half = v(vpwr)[0] / 2
-let r1 = -1
-let r2 = -1
-let r3 = -1
-let r4 = -1
-let r5 = -1
-let f1 = -1
-let f2 = -1
-let f3 = -1
-let f4 = -1
 let first = -1
 meas tran first when v(dllclkt)=$&half rise=1
-let settle = first + 3.5 * 1.25e-9
-meas tran r1 when v(dllclkt)=$&half rise=1 td=$&settle
-meas tran r2 when v(dllclkt)=$&half rise=2 td=$&settle
-meas tran r3 when v(dllclkt)=$&half rise=3 td=$&settle
-meas tran r4 when v(dllclkt)=$&half rise=4 td=$&settle
-meas tran r5 when v(dllclkt)=$&half rise=5 td=$&settle
-meas tran f1 when v(dllclkt)=$&half fall=1 td=$&r1
-meas tran f2 when v(dllclkt)=$&half fall=2 td=$&r1
-meas tran f3 when v(dllclkt)=$&half fall=3 td=$&r1
-meas tran f4 when v(dllclkt)=$&half fall=4 td=$&r1
-meas tran vreg_start avg v(vreg) from=$&r1 to=$&r2
-meas tran vreg_end avg v(vreg) from=$&r4 to=$&r5
-set vreg_level = "$&vreg_end"
-if first < 0 | r1 < 0 | r5 < 0 | f4 < 0
-  echo "line: DLLCLKT has fewer than seven rises at code 0"
-  set failed = 1
-end
-let duty = 100 * (f1 + f2 + f3 + f4 - r1 - r2 - r3 - r4) / (r5 - r1)
-let cycle1 = 100 * (f1 - r1) / (r2 - r1)
-let cycle4 = 100 * (f4 - r4) / (r5 - r4)
-let cycle_pp = abs(cycle4 - cycle1)
-if cycle_pp > $spread
-  set spread = "$&cycle_pp"
-end
-let vreg_move = 1e3 * abs(vreg_end - vreg_start)
-if vreg_move > $drift
-  set drift = "$&vreg_move"
-end
-if abs(duty - 50) > abs($worst - 50)
-  set worst = "$&duty"
-end
-set duty0 = "$&duty"
+let settle0 = first + 3.5 * 1.25e-9
+let settle16 = $switch16 + $settle_cycles * 1.25e-9
+let settle31 = $switch31 + $settle_cycles * 1.25e-9
+let bound0 = $switch16
+let bound16 = $switch31
+let bound31 = $run_stop
 
-* CODE 16
-alterparam bit0 = 0
-alterparam bit1 = 0
-alterparam bit2 = 0
-alterparam bit3 = 0
-alterparam bit4 = 1
-alterparam release = $release
-reset
-alter vset = $preset
-tran 2p $code_stop 0 10p
-meas tran vreg_first find v(vreg) at=10p
-echo "line: code 16 starts VREG at $&vreg_first V"
-let half = v(vpwr)[0] / 2
-let r1 = -1
-let r2 = -1
-let r3 = -1
-let r4 = -1
-let r5 = -1
-let f1 = -1
-let f2 = -1
-let f3 = -1
-let f4 = -1
-let first = -1
-meas tran first when v(dllclkt)=$&half rise=1
-let settle = first + 3.5 * 1.25e-9
-meas tran r1 when v(dllclkt)=$&half rise=1 td=$&settle
-meas tran r2 when v(dllclkt)=$&half rise=2 td=$&settle
-meas tran r3 when v(dllclkt)=$&half rise=3 td=$&settle
-meas tran r4 when v(dllclkt)=$&half rise=4 td=$&settle
-meas tran r5 when v(dllclkt)=$&half rise=5 td=$&settle
-meas tran f1 when v(dllclkt)=$&half fall=1 td=$&r1
-meas tran f2 when v(dllclkt)=$&half fall=2 td=$&r1
-meas tran f3 when v(dllclkt)=$&half fall=3 td=$&r1
-meas tran f4 when v(dllclkt)=$&half fall=4 td=$&r1
-meas tran vreg_start avg v(vreg) from=$&r1 to=$&r2
-meas tran vreg_end avg v(vreg) from=$&r4 to=$&r5
-set vreg_level = "$&vreg_end"
-if first < 0 | r1 < 0 | r5 < 0 | f4 < 0
-  echo "line: DLLCLKT has fewer than seven rises at code 16"
-  set failed = 1
+* CODES 0, 16 AND 31
+foreach code 0 16 31
+  let settle = settle$code
+  let r1 = -1
+  let r2 = -1
+  let r3 = -1
+  let r4 = -1
+  let r5 = -1
+  let f1 = -1
+  let f2 = -1
+  let f3 = -1
+  let f4 = -1
+  meas tran r1 when v(dllclkt)=$&half rise=1 td=$&settle
+  meas tran r2 when v(dllclkt)=$&half rise=2 td=$&settle
+  meas tran r3 when v(dllclkt)=$&half rise=3 td=$&settle
+  meas tran r4 when v(dllclkt)=$&half rise=4 td=$&settle
+  meas tran r5 when v(dllclkt)=$&half rise=5 td=$&settle
+  meas tran f1 when v(dllclkt)=$&half fall=1 td=$&r1
+  meas tran f2 when v(dllclkt)=$&half fall=2 td=$&r1
+  meas tran f3 when v(dllclkt)=$&half fall=3 td=$&r1
+  meas tran f4 when v(dllclkt)=$&half fall=4 td=$&r1
+  meas tran vreg_start avg v(vreg) from=$&r1 to=$&r2
+  meas tran vreg_end avg v(vreg) from=$&r4 to=$&r5
+  set vreg_level = "$&vreg_end"
+  if first < 0 | r1 < 0 | r5 < 0 | f4 < 0
+    echo "line: DLLCLKT has fewer than five rises after settling at code $code"
+    set failed = 1
+  end
+  if r5 > bound$code
+    echo "line: the fifth timed rise at code $code comes after its segment ends"
+    set failed = 1
+  end
+  let duty = 100 * (f1 + f2 + f3 + f4 - r1 - r2 - r3 - r4) / (r5 - r1)
+  let cycle1 = 100 * (f1 - r1) / (r2 - r1)
+  let cycle4 = 100 * (f4 - r4) / (r5 - r4)
+  let cycle_pp = abs(cycle4 - cycle1)
+  if cycle_pp > $spread
+    set spread = "$&cycle_pp"
+  end
+  let vreg_move = 1e3 * abs(vreg_end - vreg_start)
+  if vreg_move > $drift
+    set drift = "$&vreg_move"
+  end
+  if abs(duty - 50) > abs($worst - 50)
+    set worst = "$&duty"
+  end
+  let duty$code = duty
 end
-let duty = 100 * (f1 + f2 + f3 + f4 - r1 - r2 - r3 - r4) / (r5 - r1)
-let cycle1 = 100 * (f1 - r1) / (r2 - r1)
-let cycle4 = 100 * (f4 - r4) / (r5 - r4)
-let cycle_pp = abs(cycle4 - cycle1)
-if cycle_pp > $spread
-  set spread = "$&cycle_pp"
-end
-let vreg_move = 1e3 * abs(vreg_end - vreg_start)
-if vreg_move > $drift
-  set drift = "$&vreg_move"
-end
-if abs(duty - 50) > abs($worst - 50)
-  set worst = "$&duty"
-end
-set duty16 = "$&duty"
 
 * STAGES AT CODE 16
 * One settled cycle each. The lines pass the ICLK and ICLKB rises to SUM, which is set by the A0R
 * rise and reset by the A0F rise, so the spacing of each rise pair is the duty handed on.
+let settle = settle16
 let half_line = mean(v(vreg)) / 2
 let stage = -1
 let set_rise = -1
@@ -348,69 +319,12 @@ meas tran split_r2 when v(outt)=$&half rise=2 td=$&settle
 let stage = 100 * (split_f1 - split_r1) / (split_r2 - split_r1)
 set split_duty = "$&stage"
 
-* CODE 31
-alterparam bit0 = 1
-alterparam bit1 = 1
-alterparam bit2 = 1
-alterparam bit3 = 1
-alterparam bit4 = 1
-alterparam release = $release
-reset
-alter vset = $preset
-tran 2p $code_stop 0 10p
-meas tran vreg_first find v(vreg) at=10p
-echo "line: code 31 starts VREG at $&vreg_first V"
-let half = v(vpwr)[0] / 2
-let r1 = -1
-let r2 = -1
-let r3 = -1
-let r4 = -1
-let r5 = -1
-let f1 = -1
-let f2 = -1
-let f3 = -1
-let f4 = -1
-let first = -1
-meas tran first when v(dllclkt)=$&half rise=1
-let settle = first + 3.5 * 1.25e-9
-meas tran r1 when v(dllclkt)=$&half rise=1 td=$&settle
-meas tran r2 when v(dllclkt)=$&half rise=2 td=$&settle
-meas tran r3 when v(dllclkt)=$&half rise=3 td=$&settle
-meas tran r4 when v(dllclkt)=$&half rise=4 td=$&settle
-meas tran r5 when v(dllclkt)=$&half rise=5 td=$&settle
-meas tran f1 when v(dllclkt)=$&half fall=1 td=$&r1
-meas tran f2 when v(dllclkt)=$&half fall=2 td=$&r1
-meas tran f3 when v(dllclkt)=$&half fall=3 td=$&r1
-meas tran f4 when v(dllclkt)=$&half fall=4 td=$&r1
-meas tran vreg_start avg v(vreg) from=$&r1 to=$&r2
-meas tran vreg_end avg v(vreg) from=$&r4 to=$&r5
-set vreg_level = "$&vreg_end"
-if first < 0 | r1 < 0 | r5 < 0 | f4 < 0
-  echo "line: DLLCLKT has fewer than seven rises at code 31"
-  set failed = 1
-end
-let duty = 100 * (f1 + f2 + f3 + f4 - r1 - r2 - r3 - r4) / (r5 - r1)
-let cycle1 = 100 * (f1 - r1) / (r2 - r1)
-let cycle4 = 100 * (f4 - r4) / (r5 - r4)
-let cycle_pp = abs(cycle4 - cycle1)
-if cycle_pp > $spread
-  set spread = "$&cycle_pp"
-end
-let vreg_move = 1e3 * abs(vreg_end - vreg_start)
-if vreg_move > $drift
-  set drift = "$&vreg_move"
-end
-if abs(duty - 50) > abs($worst - 50)
-  set worst = "$&duty"
-end
-set duty31 = "$&duty"
-
 * FIGURES
 if $failed = 0
   let duty_pct = $worst
-  let duty_code0_pct = $duty0
-  let duty_code16_pct = $duty16
-  let duty_code31_pct = $duty31
+  let duty_code0_pct = duty0
+  let duty_code16_pct = duty16
+  let duty_code31_pct = duty31
   let duty_settle_pct = $spread
   let clocks_duty_pct = $clocks_duty
   let lines_duty_pct = $lines_duty

@@ -433,6 +433,24 @@ points, because each point at a larger cap takes more Newton iterations and more
 - **Coarser steps in the line bench.** A 20 ps step limit in place of 10 ps cut the line bench's CPU time
   by about 30 %, but moved the duty by +0.26 % at tt and +0.31 % at ss_hot, toward 50 %. The 10 ps limit
   is kept.
+- **One measured run in the line bench.** A deck that took codes 0, 16 and 31 in one transient, with the
+  code switched between them and two cycles of settling after each switch, cut the line bench's CPU time
+  by 26 % at tt, 34 % at ss_hot and 26 % at ff_cold (scratch copy of the bench, 2026-12-21, schematic).
+  At tt and ff_cold every duty agreed with the three separate runs within 0.008 % and VREG within
+  0.35 mV. At ss_hot code 31 fell from 41.08 to 40.67 % and code 16 from 47.35 to 47.28 %, for two
+  reasons:
+  - The duty that the lines hand on (A0R to A0F) falls by 0.06 % between 11 and 37 ns at ss_hot, and a
+    code-31 run of its own falls with it, from 41.08 % over the cycles the bench times to 40.83 % at
+    38 ns. A code taken later in the run reads lower, however long it settles.
+  - After a step that leaves plates open, the new code's duty creeps for many cycles. After the step
+    from 0 to 16 it was 0.07 % low two cycles on and 0.006 % low seven cycles on. The likely cause is
+    the stage 1 plates, which are not reset at ss_hot (fine bank, below).
+
+  With code 31 first it is kept, but the steps down to 16 and 0 then left those codes 0.14 % high and
+  0.11 % low after seven cycles. The one-run deck was taken in with codes 0, 16 and 31 in that order:
+  its ss_hot figures are lower, never closer to the row, and at tt, where the 20 mismatch samples run,
+  it agrees with the separate runs. The bench's duty_settle_pct at ss_hot rose from 0.09 to 0.57 % and
+  shows the creep.
 
 ## Control logic
 
