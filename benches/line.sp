@@ -159,7 +159,7 @@ sset vreg vreg_set set_on 0 preset_switch
 xvregdc vddl vreg_dc 0 vreg
 rlines_dc vreg_dc 0 1g
 
-.tran 2p 31.25n 0 10p
+.tran 2p 32.5n 0 10p
 
 .control
 save v(vreg) v(vpwr) v(dllclkt) v(a0r) v(a0f) v(iclk) v(iclkb) v(q) v(fout) v(outt) i(vlines) v(vreg_dc)
@@ -185,12 +185,13 @@ set release = "$&load_from"
 * One measured run takes the codes in turn. Each switch comes a quarter cycle after a rise of this
 * run's DLLCLKT, where no DLLCLKT edge of the codes either side and no SUM output edge (on which the
 * fine latches open and close) lies within 80 ps at tt, ss_hot or ff_cold. Code 0 is timed from 3.5
-* cycles after its first rise, as in a run of its own, so its fifth timed rise comes at most 0.2 ns
-* before the rise eight cycles after this run's first one. Codes 16 and 31 are timed from two cycles
-* after their switch, because every edge from the second one on is settled at tt. At ss_hot the lines'
-* duty still drifts and a code creeps for several cycles after a step, so codes 16 and 31 read 0.07 and
-* 0.42 % lower there than in runs of their own (doc/failures.md). A segment whose fifth timed rise falls
-* after the next switch or after the end of the run prints no figures.
+* cycles after its first rise, as in a run of its own, so its fifth timed rise comes about eight cycles
+* after this run's first one. Its start-up can lose a cycle against this run (three of the 20 mismatch
+* samples at tt did), so its segment ends 9.25 cycles after this run's first rise. Codes 16 and 31 are
+* timed from two cycles after their switch, because every edge from the second one on is settled at tt.
+* At ss_hot the lines' duty still drifts and a code creeps for several cycles after a step, so codes 16
+* and 31 read 0.07 and 0.42 % lower there than in runs of their own (doc/failures.md). A segment whose
+* fifth timed rise falls after the next switch or after the end of the run prints no figures.
 let half_out = v(vpwr)[0] / 2
 let pre_first = -1
 meas tran pre_first when v(dllclkt)=$&half_out rise=1
@@ -199,7 +200,7 @@ if pre_first < 0
   quit
 end
 set settle_cycles = 2
-let switch16 = pre_first + 8.25 * 1.25e-9
+let switch16 = pre_first + 9.25 * 1.25e-9
 let switch31 = switch16 + ($settle_cycles + 5) * 1.25e-9
 let run_stop = switch31 + ($settle_cycles + 5.25) * 1.25e-9
 set switch16 = "$&switch16"

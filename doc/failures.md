@@ -451,6 +451,13 @@ points, because each point at a larger cap takes more Newton iterations and more
   its ss_hot figures are lower, never closer to the row, and at tt, where the 20 mismatch samples run,
   it agrees with the separate runs. The bench's duty_settle_pct at ss_hot rose from 0.09 to 0.57 % and
   shows the creep.
+- **Eased Newton tolerances in the line bench.** The loop deck's reltol 2e-3, abstol 1e-10 and vntol
+  1e-5 in the line deck cost more, not less: 431 CPU-seconds at tt against 397 (`signoff sim
+  signoff/dll.toml line --corner tt`, 4ebc042, 2026-12-21). Not taken.
+- **A coarser step in the lines' current run.** A 25 ps step limit in the short run that meters the
+  lines' current moved the line bench's VREG preset by 20 uV and no duty by more than 0.0002 % at tt,
+  and saved 5 % of its CPU time. In the linebuf bench the same limit moved the preset by 150 uV and
+  `ripple_delay_pp_ps` from 12.62 to 12.38 ps at tt, with no saving. Neither bench takes it.
 
 ## Control logic
 
@@ -661,6 +668,10 @@ points, because each point at a larger cap takes more Newton iterations and more
 - **Standby operating point by transient.** To skip the standby bench's slow gmin stepping, `optran 0 0
   0 100p 10n 0` found a state with VREG at 0.17 V and 716 uA, far from the 80.6 uA of the operating point
   at tt. The bench keeps its operating point.
+- **Standby operating point with a shunt on every node.** `rshunt=1e12` halved the standby bench's
+  gmin stepping (97 s of analysis against 184 s at tt), but the operating point it found held other latch
+  states: the divider drew 5.2 uA where it draws 0.01 uA, the acquisition blocks 0.06 uA where they draw
+  6.1 uA, and the total fell from 80.6 to 65.3 uA. Not taken.
 
 ## Power
 
