@@ -566,13 +566,17 @@ below lie in operation after it, at start-up, in the records and in the run time
        edge, and the blocks stage shares its count-0 deck with the model fit and trims its first pass,
        fit decks and model runs. Every ngspice run takes one of a machine-wide set of slots (one a
        core), so signoff may start more benches than there are cores without filling the memory.
-       Device bypass and a coarser line step were tried and not taken, as they moved figures
-       (``doc/failures.md``).
+       The blocks and loop benches at a corner now share one run of the blocks stage, filed under a
+       hash of its inputs, and the line bench takes its three codes in one measured run. Device bypass,
+       a coarser line step, larger loop step caps, eased tolerances in the line deck and a coarser
+       current run were tried and not taken, as they moved figures or saved nothing
+       (``doc/failures.md``, ``doc/attempts/ci_run_time_1.md`` to ``_3.md``).
      - ``.ci/run`` prints ``ci_minutes`` and ``ci_cpu_minutes`` for its whole run, and the run time
-       of each bench (README). The clean-clone run of a464e44 took 53.0 minutes and 382 CPU-minutes,
-       so the aims of 45 and 250 are not met (``ci_run_time`` in ``signoff/pending``). Each ngspice run
-       also takes more CPU time when eight share the machine's memory (a loop deck 765 s at tt against
-       478 s in the run of b7b5e73), and the line bench's 23 runs are a third of the total.
+       of each bench (README). The clean-clone run of 7531810 took 40.6 minutes and 295 CPU-minutes,
+       so the wall-time aim of 45 is met and the CPU-time aim of 250 is not (``ci_run_time`` in
+       ``signoff/pending``). A line run alone on the machine took as long as in CI (397 against 358
+       CPU-seconds at tt), so the runs are not slowed by sharing the machine; the same decks spread by
+       about 10 % between runs.
    * - R31
      - The TRACK deck at tt climbs codes 22 to 25 in its four ticks with no reversal, so its jitter and
        code count measure the approach; ss_hot and ff_cold start a count below their settled one.

@@ -38,30 +38,34 @@ loads; no block is drawn yet. Each table names the runs behind it. Rows that are
 `signoff/pending` with their reasons, and only a last line of `SIGNOFF PASS` is signed off, so this
 revision is not.
 
-The whole `.ci/run` on a clean clone of commit a464e44 (empty HOME, 2026-12-21) took 53.0 minutes and
-382 CPU-minutes (`ci_minutes`, `ci_cpu_minutes`) and ended `SIGNOFF OPEN`: every failing item is on the
-pending list. The earlier clean-clone runs took 80 minutes (b7b5e73) and 115 minutes with 502 CPU-minutes
-(cd86085). The aims of 45 minutes and 250 CPU-minutes are not met (`ci_run_time` in `signoff/pending`).
-The machine also carried other simulations for the first 12 minutes of that run; a second clean-clone run,
-of 8667c66 on an otherwise idle machine, took 51.7 minutes and 392 CPU-minutes with the same verdict. The planted fine-bank
-and detector faults were caught, and the project's own tests gave 302 passed and 1 failed, the listed
-miss. Every figure in the tables below is from that run unless a table names another.
+The whole `.ci/run` on a clean clone of commit 7531810 (empty HOME, 2026-12-21) took 40.6 minutes and
+295 CPU-minutes (`ci_minutes`, `ci_cpu_minutes`) and ended `SIGNOFF OPEN`: every failing item is on the
+pending list. The wall-time aim of 45 minutes is met; the CPU-time aim of 250 minutes is not
+(`ci_run_time` in `signoff/pending`, three attempts in `doc/attempts/`). Earlier clean-clone runs took 115
+minutes and 502 CPU-minutes (cd86085), 51.7 and 392 (8667c66) and 49.4 and 352 (dd58e1a, where three line
+samples printed no duty, mended in 7531810); the same decks spread by about 10 % in CPU time between runs
+on this machine. The planted fine-bank and detector faults were caught, and the project's own tests gave
+320 passed and 1 failed, the listed miss. Every figure in the tables below is from that run unless a
+table names another.
 
 | Bench | tt | ss_hot | ff_cold | minutes |
 |---|---|---|---|---|
-| loop (blocks stage included), s | 1292 | 1330 | 1739 | 60 |
-| blocks, s | 1219 | 1245 | 1275 | 45 |
-| line, s (20 mismatch samples at tt: 1162 for the longest) | 468 | 461 | 549 | 40 |
-| linebuf, s | 628 | 603 | 805 | 40 |
-| standby, s | 508 | 533 | 357 | 30 |
-| fine, s | 239 | 283 | 329 | 30 |
-| det, s | 293 | 205 | 142 | 30 |
+| loop, s | 1334 | 1063 | 1562 | 60 |
+| blocks, s | 407 | 321 | 425 | 45 |
+| line, s (20 mismatch samples at tt: 603 for the longest) | 294 | 279 | 359 | 40 |
+| linebuf, s | 673 | 586 | 709 | 40 |
+| standby, s | 291 | 458 | 442 | 30 |
+| fine, s | 247 | 278 | 418 | 30 |
+| det, s | 317 | 265 | 241 | 30 |
 
 Wall times of that run, from the CI log. Every ngspice run waits for one of eight shared slots, with the
-loop's decks first and the blocks bench's next, so a bench's wall time includes its wait. The blocks bench
-ran against a limit of 40 minutes then, which is now 45 to keep it a factor of two under. Its CPU time is
-545, 526 and 666 s a run (`blocks_cpu_s`), and each line run took about 360 CPU-seconds (450 at
-ff_cold). The profile behind the cuts is in `doc/design_review.rst` (R30).
+loop's decks first and the blocks bench's next, so a bench's wall time includes its wait. The blocks and
+loop benches at a corner share one run of the blocks stage: the first of the two to start runs it, and
+the other waits and reads its result from `build/blocks_stage/`, filed under a hash of everything the
+stage reads (`scripts/stage.tcl`). The line bench takes its three fine codes in one measured run. Of the
+295 CPU-minutes the line bench took 96, the loop and blocks benches 99, linebuf 28, the fine-bank fault
+24, standby 15, fine 10, det 9 and the detector fault 7. The profile behind the cuts is in
+`doc/design_review.rst` (R30).
 
 ### Loop
 
@@ -84,7 +88,7 @@ described in `doc/acquisition.md`.
 | DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.1 | +3.2 |
 | Model against transistors, worst cycle, ps | model_agreement, at most 60 | 51.1 | 325.7 (missed) | 999 (missed) |
 
-All from the CI run of a464e44: the schematic, and in the last row the model fitted in the same run against
+All from the CI run of 7531810: the schematic, and in the last row the model fitted in the same run against
 it. The analog power at tt was 9.48 mW (loop bench, schematic, commit 8bcef28) before the replica pad
 section and the lighter FBB buffer (`doc/power.md`), so the routed logic now has 1.12 mW of the 10 mW
 goal. The model and the cells part about three cycles before the freeze, where SUM is held reset and
@@ -114,15 +118,18 @@ faithful copy would give about 1.05 ns.
 
 | Figure (bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.7 (missed) | 41.1 (missed) | 48.5 |
+| DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.7 (missed) | 40.7 (missed) | 48.5 |
 | Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 12.6 | 25.7 | 8.6 |
 | Detector offset, ps (det) | own row det_offset, within ±5 | -0.42 | -0.60 | -0.31 |
 | Wrong decisions (det) | own row det_decisions, 0 | 0 | 0 | 0 |
 | Code change without a glitch (fine) | own row fine_glitch_free, 1 | 1 | 0 (missed) | 1 |
 | Standby current, uA (standby) | standby, at most 50, stretch | 80.6 (missed) | 43.0 | 199.2 (missed) |
 
-All from the CI run of a464e44 (schematic). At ss_hot the duty at code 31 loses 6 % in the fine bank,
-whose banked nodes do not settle there (`fine_settling`); codes 0 and 16 give 47.5 and 47.3 %. The 3
+All from the CI run of 7531810 (schematic). At ss_hot the duty at code 31 loses about 6.6 % in the fine bank,
+whose banked nodes do not settle there (`fine_settling`); codes 0 and 16 give 47.5 and 47.3 %. The line
+bench takes the codes in that order in one run, and at ss_hot, where the lines' duty still drifts and a
+code creeps for several cycles after a step, codes 16 and 31 read 0.07 and 0.42 % lower than in runs of
+their own (41.1 % at code 31, `doc/failures.md`); at tt and ff_cold the two ways agree within 0.01 %. The 3
 sigma band of the line bench's 20 mismatch samples at tt runs from 40.2 to 51.0 % (duty_mismatch, not
 met); with the mismatch in the lines alone the duty spreads by 3.7 % at 3 sigma against the
 architecture's 2 % (study deck, `doc/failures.md`). The detector offset moved from about +0.04 ps with
@@ -135,7 +142,7 @@ parameters of `model/params_*.inc` and fails 1, `temperature_walk_ff_cold_800`, 
 with its cause: the case checks the error on the tick its drift stops, where TRACK lags a ramp of
 0.81 ps a tick by one LSB plus 0.2 ps (`doc/logic.md`). The Icarus reset test (`logic_reset`) finds no
 unknown output, and the re-acquisition test (`reacquire`) no failure. These are from the CI run of
-a464e44.
+7531810.
 
 ## Planted faults
 
@@ -155,7 +162,7 @@ The figures in the table are from the schematic, run on patched and clean copies
 `signoff sim signoff/dll.toml det --corner tt` and the det_offset row alone at ff_cold (detector), and
 `signoff sim signoff/dll.toml logic_bench` (logic, which bears on no corner).
 
-In the CI run of a464e44 the fine-bank and detector faults were caught. With the fine-bank fault the
+In the CI run of 7531810 the fine-bank and detector faults were caught. With the fine-bank fault the
 model does not lock from reset at 800 MHz at ss_hot and ff_cold (999 cycles), while at tt it still locks
 in 99 cycles, so the row catches it at two corners of three. With the detector fault `det_offset_ps` is
 491 ps at all three corners. The logic fault can't be judged yet, because `logic_bench` fails without it

@@ -21,11 +21,13 @@ value.
 
 ## What is left
 
-The rows themselves set the remaining cost. The line bench must run its whole three-code deck for each of
+In the clean-clone run of 7531810 (40.6 minutes, 295 CPU-minutes) the line bench took 96 CPU-minutes,
+the loop and blocks benches 99, linebuf 28, the fine-bank fault 24, standby 15, fine 10, det 9 and the
+detector fault 7. The rows themselves set that cost. The line bench must run its whole three-code deck for each of
 the 20 mismatch samples, because the `duty_mismatch` row judges the same worst-code figure as `duty`. The
 loop rows are written for a 40-cycle run and a TRACK run beside it, each on about 3,600 devices at 200
 steps a cycle. The fine-bank fault must rerun the whole blocks stage at three corners, because the model
 lock it breaks is fitted from that stage. The next issues add a handoff bench at three corners, the duty at
 two more counts and a longer TRACK run, so the 250 CPU-minute aim cannot be met by cuts of this kind. It
-would take fewer simulated devices or cycles in the rows' own definitions, which is a question for the
-specification's owner and not one the benches can settle.
+would take fewer simulated devices or cycles in the rows' own definitions. The aim stays open in
+`signoff/pending` (`ci_run_time`).
