@@ -212,7 +212,7 @@ under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/
 | `rtl/` | `dll_ctrl.sv`, the control logic |
 | `tb/` | the Verilator logic bench with its loop model, and the Icarus reset testbench |
 | `model/` | the behavioural loop (XSPICE delays and `dll_ctrl` through `d_cosim`) and its fitted parameters |
-| `scripts/` | Tcl: `dll_bench.tcl` (blocks and loop benches), `decks.tcl` (benches made of decks that run side by side), `loop.tcl`, `model_fit.tcl`, `acquisition.tcl`, `spice.tcl`, `measure.tcl`, the logic runners; `cpu_time.py`, which times the CI run |
+| `scripts/` | Tcl: `dll_bench.tcl` (blocks and loop benches), `stage.tcl` (the blocks stage those two share), `decks.tcl` (benches made of decks that run side by side), `loop.tcl`, `model_fit.tcl`, `acquisition.tcl`, `spice.tcl`, `measure.tcl`, the logic runners; `cpu_time.py`, which times the CI run |
 | `tests/` | known-answer tests of the measurements and the logic; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | `dll.toml`, the locked limits and the pending list |
 | `crossings/` | `dll_crossings.toml`, the tt corners at both passive corners, which CI does not run |
