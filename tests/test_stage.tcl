@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# The shared blocks stage (scripts/stage.tcl): its key and its one-runner, many-readers hand-over.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts stage.tcl]
@@ -8,36 +7,7 @@ file delete -force $folder
 file mkdir $folder
 set stage::poll 100
 
-# HARNESS
-
-set passed 0
-set failed 0
-
-proc expect {name script expected} {
-    if {[catch {uplevel 1 $script} result]} {
-        incr ::failed
-        puts "FAIL $name: raised: $result"
-    } elseif {$result ne $expected} {
-        incr ::failed
-        puts "FAIL $name: got {$result}, expected {$expected}"
-    } else {
-        incr ::passed
-        puts "PASS $name"
-    }
-}
-
-proc expect_error {name script pattern} {
-    if {![catch {uplevel 1 $script} result]} {
-        incr ::failed
-        puts "FAIL $name: no error, returned {$result}"
-    } elseif {![string match $pattern $result]} {
-        incr ::failed
-        puts "FAIL $name: wrong error: $result"
-    } else {
-        incr ::passed
-        puts "PASS $name"
-    }
-}
+source [file join $here harness.tcl]
 
 proc write {path text} {
     file mkdir [file dirname $path]
