@@ -265,8 +265,8 @@ The acquisition scheme that answers R12 to R14 and R18 is described in ``doc/acq
      - The loop bench took 1315 s wall at ff_cold in CI against its 25 minutes.
      - Moderate
      - Newton tolerances eased within 0.11 ps of the figures, saved vectors cut to what the scripts
-       read, and the blocks and model decks store only their measured nodes. The loop bench now reads
-       the blocks stage that the blocks bench runs at the same corner. The two transistor decks are not
+       read, and the blocks and model decks store only their measured nodes. The loop and blocks benches
+       now share one run of the blocks stage at each corner. The two transistor decks are not
        cut, as a step cap of tCK/140 moves every edge by 0.5 to 1.4 ps (``doc/failures.md``), and the
        bench's limit was raised to 60 minutes; the CI run of 7531810 took 26.0 minutes at ff_cold.
      - Run times printed by ``.ci/run`` and listed in the README; ``loop_run_time`` in
