@@ -43,10 +43,10 @@ The whole `.ci/run` on a clean clone of commit 7531810 (empty HOME, 2026-12-21) 
 pending list. The wall-time aim of 45 minutes is met; the CPU-time aim of 250 minutes is not
 (`ci_run_time` in `signoff/pending`, three attempts in `doc/attempts/`). Earlier clean-clone runs took 115
 minutes and 502 CPU-minutes (cd86085), 51.7 and 392 (8667c66) and 49.4 and 352 (dd58e1a, where three line
-samples printed no duty, mended in 7531810); the same decks spread by about 10 % in CPU time between runs
+samples printed no duty, mended in 7531810); the same decks spread by 10 to 20 % in CPU time between runs
 on this machine. The planted fine-bank and detector faults were caught, and the project's own tests gave
-320 passed and 1 failed, the listed miss. Every figure in the tables below is from that run unless a
-table names another.
+320 passed and 1 failed, the listed miss. Every figure in the tables below is from the run of 7531810
+unless a table names another.
 
 | Bench | tt | ss_hot | ff_cold | minutes |
 |---|---|---|---|---|
