@@ -451,6 +451,12 @@ points, because each point at a larger cap takes more Newton iterations and more
   its ss_hot figures are lower, never closer to the row, and at tt, where the 20 mismatch samples run,
   it agrees with the separate runs. The bench's duty_settle_pct at ss_hot rose from 0.09 to 0.57 % and
   shows the creep.
+- **Mismatch samples lost in the one-run line deck.** In the first CI run of the one-run deck (dd58e1a)
+  three of the 20 samples at tt printed no duty: their measured run's first DLLCLKT rise came a whole
+  cycle after the current run's (4.32 against 3.12 ns), so code 0's fifth timed rise fell after the
+  switch to code 16 and the segment check stopped the figures. Code 0's segment now ends 9.25 cycles
+  after the current run's first rise, one cycle later, and sample 11 then gave 44.7668 % against
+  44.7658 % in the three-run deck (ngspice on that sample's CI folder, 2026-12-21, schematic).
 - **Eased Newton tolerances in the line bench.** The loop deck's reltol 2e-3, abstol 1e-10 and vntol
   1e-5 in the line deck cost more, not less: 431 CPU-seconds at tt against 397 (`signoff sim
   signoff/dll.toml line --corner tt`, 4ebc042, 2026-12-21). Not taken.
