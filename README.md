@@ -40,8 +40,10 @@ revision is not.
 
 The whole `.ci/run` on a clean clone of commit 7531810 (empty HOME, 2026-12-21) took 40.6 minutes and
 295 CPU-minutes (`ci_minutes`, `ci_cpu_minutes`) and ended `SIGNOFF OPEN`: every failing item is on the
-pending list. The wall-time aim of 45 minutes is met; the CPU-time aim of 250 minutes is not
-(`ci_run_time` in `signoff/pending`, three attempts in `doc/attempts/`). Earlier clean-clone runs took 115
+pending list. A second clean-clone run of the same tree (33b517e, which differs only in documents and
+the stage tests' harness) took 45.7 minutes and 332 CPU-minutes, so the wall-time aim of 45 minutes is
+met only in some runs, and the CPU-time aim of 250 minutes in none (`ci_run_time` in `signoff/pending`,
+three attempts in `doc/attempts/`). Earlier clean-clone runs took 115
 minutes and 502 CPU-minutes (cd86085), 51.7 and 392 (8667c66) and 49.4 and 352 (dd58e1a, where three line
 samples printed no duty, mended in 7531810); the same decks spread by 10 to 20 % in CPU time between runs
 on this machine. The planted fine-bank and detector faults were caught, and the project's own tests gave
