@@ -22,8 +22,8 @@ xrxt ck ckb ref pd vpwr 0 rx
 xrxb ckb ck rxb pd vpwr 0 rx
 xbuft ref iclk vpwr 0 clkbuf
 xbufb rxb iclkb vpwr 0 clkbuf
-xdet ref 0 early vpwr 0 det
-xdetdummy rxb 0 earlyb vpwr 0 det
+xdet ref 0 iclk early vpwr 0 det
+xdetdummy rxb 0 iclkb earlyb vpwr 0 det
 xvreg vddl vreg 0 vreg
 .ic v(xvreg.gate)={vdd} v(vreg)=@VREG@
 

@@ -21,8 +21,8 @@ xrxt ck ckb ref pd vpwr 0 rx
 xrxb ckb ck rxb pd vpwr 0 rx
 xbuft ref iclk vpwr 0 clkbuf
 xbufb rxb iclkb vpwr 0 clkbuf
-xdet ref fb early vpwr 0 det
-xdetdummy rxb 0 earlyb vpwr 0 det
+xdet ref fb iclk early vpwr 0 det
+xdetdummy rxb 0 iclkb earlyb vpwr 0 det
 xvreg vddl vreg_out 0 vreg
 vline vreg_out vreg 0
 .ic v(xvreg.gate)={vdd} v(vreg)=@VREG@

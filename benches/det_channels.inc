@@ -1,5 +1,5 @@
 * DETECTOR CHANNELS
-.param tck=1.25n edge=100p cm=0.75 swing=0.25 tstart=0.5n
+.param tck=1.25n tck_slow=1.876n edge=100p cm=0.75 swing=0.25 tstart=0.5n
 
 * Two half-rate pulse trains in series make one differential clock whose even cycles are
 * moved by first and odd cycles by second against CK. Both trains have real edges and the
@@ -15,13 +15,29 @@ vnbase ngen nsum dc {cm+swing}
 rn ngen OUTN 40
 .ends alt_clock
 
+* The same with four quarter-rate trains, so the skew repeats every four cycles.
+.subckt quad_clock OUTP OUTN period=1.25n skew0=0 skew1=0 skew2=0 skew3=0
+vp0 p0 0 pulse(0 {2*swing} {tstart+skew0} {edge} {edge} {period/2-edge} {4*period})
+vp1 p1 p0 pulse(0 {2*swing} {tstart+period+skew1} {edge} {edge} {period/2-edge} {4*period})
+vp2 p2 p1 pulse(0 {2*swing} {tstart+2*period+skew2} {edge} {edge} {period/2-edge} {4*period})
+vp3 p3 p2 pulse(0 {2*swing} {tstart+3*period+skew3} {edge} {edge} {period/2-edge} {4*period})
+vpbase pgen p3 dc {cm-swing}
+rp pgen OUTP 40
+vn0 n0 0 pulse(0 {-2*swing} {tstart+skew0} {edge} {edge} {period/2-edge} {4*period})
+vn1 n1 n0 pulse(0 {-2*swing} {tstart+period+skew1} {edge} {edge} {period/2-edge} {4*period})
+vn2 n2 n1 pulse(0 {-2*swing} {tstart+2*period+skew2} {edge} {edge} {period/2-edge} {4*period})
+vn3 n3 n2 pulse(0 {-2*swing} {tstart+3*period+skew3} {edge} {edge} {period/2-edge} {4*period})
+vnbase ngen n3 dc {cm+swing}
+rn ngen OUTN 40
+.ends quad_clock
+
 * Every detector pin has its own receiver, loaded as in the loop by the pin and one clkbuf.
-* The clkbuf after RX_T drives ICLK (about 120 fF), the one after RX_R the launch flop
-* (about 20 fF).
-.subckt ref_channel INP INN OUT VDD VSS
+* The clkbuf after RX_T drives ICLK (about 120 fF), which also clocks the detector's retiming
+* flop, and the one after RX_R the launch flop (about 20 fF).
+.subckt ref_channel INP INN OUT ICLK VDD VSS
 xrx INP INN OUT VSS VDD VSS rx
-xbuf OUT iclk VDD VSS clkbuf
-xciclk iclk VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xbuf OUT ICLK VDD VSS clkbuf
+xciclk ICLK VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 .ends ref_channel
 
 .subckt fb_channel INP INN OUT VDD VSS
@@ -40,3 +56,4 @@ xcwire IN VSS sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * CK
 vck ckgen 0 pulse({cm-swing} {cm+swing} {tstart} {edge} {edge} {tck/2-edge} {tck})
 vckb ckbgen 0 pulse({cm+swing} {cm-swing} {tstart} {edge} {edge} {tck/2-edge} {tck})
+

@@ -57,8 +57,8 @@ cckb ckb 0 0.3p
 * RECEIVERS AND CLOCK BUFFERS
 xrxt ck ckb ref pd vdrv 0 rx
 xrxb ckb ck refb pd vdrv 0 rx
-xdet ref 0 early vdrv 0 det
-xdetdummy refb 0 earlyb vdrv 0 det
+xdet ref 0 clk early vdrv 0 det
+xdetdummy refb 0 clkb earlyb vdrv 0 det
 xbuft ref clk vdrv 0 clkbuf
 xbufb refb clkb vdrv 0 clkbuf
 xloadt clk vdrv 0 iclk_line_load

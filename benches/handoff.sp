@@ -41,8 +41,8 @@ xrxt ck ckb ref pd vpwr 0 rx
 xrxb ckb ck rxb pd vpwr 0 rx
 xbuft ref iclk vpwr 0 clkbuf
 xbufb rxb iclkb vpwr 0 clkbuf
-xdet ref fb early vpwr 0 det
-xdetdummy rxb 0 earlydummy vpwr 0 det
+xdet ref fb iclk early vpwr 0 det
+xdetdummy rxb 0 iclkb earlydummy vpwr 0 det
 
 * DIVIDER
 * RSTN rises in the ICLK low phase at every corner, so LCLK first rises on the ninth ICLK rise after

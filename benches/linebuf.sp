@@ -25,8 +25,8 @@ xrxt ck ckb ref pd vpwr 0 rx
 xrxb ckb ck rxb pd vpwr 0 rx
 xbuft ref iclk vpwr 0 clkbuf
 xbufb rxb iclkb vpwr 0 clkbuf
-xdet ref fb early vpwr 0 det
-xdetdummy rxb 0 earlydummy vpwr 0 det
+xdet ref fb iclk early vpwr 0 det
+xdetdummy rxb 0 iclkb earlydummy vpwr 0 det
 
 * DIVIDER CLOCK INPUTS
 * one gate pair on each clock, as estimated in the rx bench

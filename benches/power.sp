@@ -125,8 +125,8 @@ xbufb rxb iclkb vdd_clkbuf 0 clkbuf
 xbufr fb fbb vdd_clkbuf 0 clkbuf wp=5.33 wn=2
 
 * DETECTOR
-xdet ref fb early vdd_det 0 det
-xdetdummy rxb 0 earlydummy vdd_det 0 det
+xdet ref fb iclk early vdd_det 0 det
+xdetdummy rxb 0 iclkb earlydummy vdd_det 0 det
 
 * DIVIDER
 xdiv iclk iclkb rstn acqreq fwd bwd lclk sel sumhold hold win vdd_div 0 div

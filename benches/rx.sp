@@ -93,8 +93,8 @@ xrxb CKB CK REFB PD VDD 0 rx
 xrxr OUTP OUTN FB PD VDD 0 rx
 
 * DETECTOR AND DUMMY
-xdet REF FB EARLY VDD 0 det
-xdummy REFB 0 EARLYB VDD 0 det
+xdet REF FB ICLK EARLY VDD 0 det
+xdummy REFB 0 ICLKB EARLYB VDD 0 det
 
 * CLOCK BUFFERS
 xbuft REF ICLK VDD 0 clkbuf

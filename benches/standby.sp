@@ -40,8 +40,8 @@ xrxr repp repn fb pd vpwr_rx 0 rx
 xbuft ref iclk vpwr_rx 0 clkbuf
 xbufb rxb iclkb vpwr_rx 0 clkbuf
 xbufr fb fbb vpwr_rx 0 clkbuf wp=5.33 wn=2
-xdet ref fb early vpwr_rx 0 det
-xdetdummy rxb 0 earlydummy vpwr_rx 0 det
+xdet ref fb iclk early vpwr_rx 0 det
+xdetdummy rxb 0 iclkb earlydummy vpwr_rx 0 det
 
 * DIVIDER AND SEQUENCER
 xdiv iclk iclkb rstn acqreq fwd bwd lclk sel sumhold hold win vpwr_div 0 div

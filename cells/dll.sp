@@ -14,9 +14,9 @@ xbufb RXB ICLKB VPWR VSS clkbuf
 xbufr FB FBB VPWR VSS clkbuf wp=5.33 wn=2
 
 * DETECTOR
-xdet REF FB EARLY VPWR VSS det
+xdet REF FB ICLK EARLY VPWR VSS det
 * RX_B sees the same load as RX_T and RX_R
-xdetdummy RXB VSS EARLYDUMMY VPWR VSS det
+xdetdummy RXB VSS ICLKB EARLYDUMMY VPWR VSS det
 
 * DIVIDER AND SEQUENCER
 xdiv ICLK ICLKB RSTN ACQREQ FWD BWD LCLK SEL SUMHOLD HOLD WIN VPWR VSS div

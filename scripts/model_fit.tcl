@@ -234,8 +234,8 @@ proc model_fit::start {} {
             "xrxfb$name fbp$name fbn$name fb$name pd vpwr 0 rx" \
             "xbufref$name ref$name iclk$name vpwr 0 clkbuf" \
             "xbuffb$name fb$name fbb$name vpwr 0 clkbuf" \
-            "xdet$name ref$name fb$name early$name vpwr 0 det"
-        lappend columns v(ref$name) v(fb$name) v(early$name)
+            "xdet$name ref$name fb$name iclk$name early$name vpwr 0 det"
+        lappend columns v(ref$name) v(fb$name) v(xdet$name.q)
     }
     spice::start fit_det fit_det.sp [dict merge $clocked [dict create \
         DETECTORS [join $lines \n] COLUMNS [join $columns] STOP [format %.6g [ck_time [expr {$det_cycle + 1}]]]]]
@@ -321,6 +321,7 @@ proc model_fit::finish {blocks} {
     set times [measure::column $table time]
     set skews {}
     set decisions {}
+    # The latch ahead of the retiming flop is read, so the deck ends before the flop takes the decision.
     set read_at [ck_time [expr {$det_cycle + 0.9}]]
     foreach skew $det_skews {
         set name [expr {$skew < 0 ? "m[expr {-$skew}]" : "p$skew"}]
@@ -328,7 +329,7 @@ proc model_fit::finish {blocks} {
         set fb_edges [rises $table v(fb$name) $half]
         set pairs [measure::match $ref_edges $fb_edges $tck]
         lappend skews [lindex [measure::delays $pairs] $det_cycle]
-        set early [lindex [measure::column $table v(early$name)] [lsearch -bisect -real $times $read_at]]
+        set early [lindex [measure::column $table v(xdet$name.q)] [lsearch -bisect -real $times $read_at]]
         lappend decisions [expr {$early > $half}]
     }
     dict set fit t_ap [expr {-[flip_skew $skews $decisions]}]
