@@ -298,12 +298,17 @@ arxr  replica  fb      rx_r_delay
 abufr fb       fbb     buf_delay
 adref ref ref_det det_ref
 adfb  fb  fb_det  det_fb
-adet  fb_det ref_det lo lo early NULL flop0
+adet  fb_det ref_det lo lo decision NULL flop0
+* The cells' retiming flop takes each decision at the next ICLK rise. The model decides at once,
+* so its decision waits half a cycle first, to avoid taking the new one at that rise.
+await decision decision_held half_cycle
+aret  decision_held iclk lo lo early NULL flop0
 .model out_delay d_buffer rise_delay={t_out} fall_delay={t_out}
 .model rep_delay d_buffer rise_delay={t_fb-t_rx_r} fall_delay={t_fb-t_rx_r}
 .model rx_r_delay d_buffer rise_delay={t_rx_r} fall_delay={t_rx_r}
 .model det_ref   d_buffer rise_delay={1p + max(-t_ap, 0)} fall_delay={1p + max(-t_ap, 0)}
 .model det_fb    d_buffer rise_delay={1p + max(t_ap, 0)} fall_delay={1p + max(t_ap, 0)}
+.model half_cycle d_buffer rise_delay={tck/2} fall_delay={tck/2}
 
 * CONTROL LOGIC
 .include ctrl.inc

@@ -166,6 +166,10 @@ struct Loop {
   // Latest REF rise before the given time, where the detector last sampled FB.
   double last_ref(double time) const { return std::ceil((time + p.buf) / tck - 1) * tck - p.buf; }
 
+  // REF rise whose decision a tick reads. The retiming flop takes each decision at the next ICLK
+  // rise, and a tick follows its own ICLK rise by lclk_delay, so it reads the rise before its last.
+  double decided_ref(double tick) const { return last_ref(tick) - tck; }
+
   // MUX rise whose FB edge launches, in cycles before R_c (1 for R_w, 2 for R_w - 1). Only those two
   // rises can land in the window, so a loop longer than 2 tCK + t_u_fwd/2 launches nothing (0).
   int launch_cycles(int code) const {
@@ -173,10 +177,10 @@ struct Loop {
     return (cycles == 1 || cycles == 2) ? cycles : 0;
   }
 
-  // The first held edge is decided at the REF rise k cycles after it leaves. From k = 3 at 800 MHz
-  // that rise comes after the read tick, which then sees the MUX edges' last decision.
+  // The first held edge is decided at the REF rise k cycles after it leaves. From k = 2 that
+  // decision reaches EARLY after the read tick, which then sees the MUX edges' last decision.
   bool first_edge_after(double tick, int count, int code) const {
-    return (1 + k(count, code)) * tck - p.buf > last_ref(tick);
+    return (1 + k(count, code)) * tck - p.buf > decided_ref(tick);
   }
 
   // EARLY at the read tick. FB is the OR of the MUX pulses and the held pulses, each tCK/2 wide, and
@@ -184,7 +188,7 @@ struct Loop {
   bool early_at_read(int count, int code) const {
     double mux = fixed(code) - p.buf - p.entry - p.sum + p.mux;
     double held = fixed(code) - p.buf + count * p.u_bwd + centring;
-    double ref = last_ref(read_tick());
+    double ref = decided_ref(read_tick());
     auto high = [&](double rise) { return rise + p.ap <= ref && ref < rise + p.ap + tck / 2; };
     for (int edge = -2; edge <= 0; edge++)
       if (high(edge * tck + mux)) return true;

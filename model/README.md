@@ -22,6 +22,9 @@ calibration and the long runs that the transistor loop cannot.
   its output fall to the next input rise, so an edge that enters after a code change carries the new
   code.
 - The output (t_out), the replica path (t_fb, which includes RX_R) and the detector (t_ap) follow FINE.
+- The detector decides at once on its REF rise, and a second flop passes the decision on at the next ICLK
+  rise, as the cell's retiming flop does. The decision is delayed by half a cycle between the two, to
+  avoid the second flop taking the new decision at the ICLK rise that follows it by t_buf.
 - A six-bit drift bank between the MUX and FINE adds its code times t_drift_step to the loop. It is at
   code 0 except in the drift cases.
 
