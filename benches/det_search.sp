@@ -52,8 +52,8 @@ xprobeh srch iclka qh VDD 0 flop_probe
 .csparam period={tck}
 .csparam first_edge={tstart}
 .options method=trap
-* The 2 ps step limit holds the flip point of the search to a fraction of a ps.
-.tran 1p 5.6n 0 2p
+* A 4 ps step limit moved the flip point by 0.011 ps against 2 ps at ff_cold, and took 59 % less CPU.
+.tran 1p 5.6n 0 4p
 
 .control
 save v(xdeta.q) v(xdetb.q) v(refa) v(fba) v(refb) v(fbb) v(iclka) v(iclkb) v(xdeta.qn) v(xdetb.qn)
@@ -104,7 +104,7 @@ repeat 9
   alterparam setup_delay = $try_setup
   alterparam hold_delay = $try_hold
   reset
-  tran 1p 5.6n 0 2p
+  tran 1p 5.6n 0 4p
   meas tran flag_fb find v(xdeta.q) at=$read_at
   meas tran flag_ref find v(xdetb.q) at=$read_at
   meas tran pin_fb trig v(refa) val=$&half rise=4 targ v(fba) val=$&half rise=4
@@ -211,7 +211,7 @@ set try_ref = $&near_ref
 alterparam skew_after_fb = $try_fb
 alterparam skew_after_ref = $try_ref
 reset
-tran 1p 6.6n 0 2p
+tran 1p 6.6n 0 4p
 let edge_three = first_edge + 3*period
 let edge_four = first_edge + 4*period
 let read_latch = first_edge + 3.9*period
