@@ -97,12 +97,12 @@ comes 3 cycles after R_c. From reset with ACQREQ already high the same spacing h
 that releases the divider as the first, q1 takes the fall after the second, R_c is the sixth and the
 first tick the ninth.
 
-The first held edge leaves at ICLK rise R_c + 1 and meets REF at R_c + 1 + k. At k = 2 the detector
-decides it 474 ps after REF at ss_hot (325 ps at tt), and the tick follows ICLK R_c + 3 by the ICLK to
-LCLK delay of about 530 ps at ss and 100 C (div bench deck at `.lib ss`, schematic). The margin at
-ss_hot is therefore only the ICLK buffer delay plus about 50 ps, and it shrinks further when the
-first held edge lands close to REF and the detector resolves slowly. The tick cannot move later in the
-40-cycle run, because the fourth SAR decision already falls on cycle 32.
+The first held edge leaves at ICLK rise R_c + 1 and meets REF at R_c + 1 + k. The detector's retiming
+flop passes a decision on at the ICLK rise after the REF rise that made it, and the tick follows ICLK
+R_c + 3 by the ICLK to LCLK delay of about 530 ps at ss and 100 C (div bench deck at `.lib ss`,
+schematic). The read tick therefore sees the decision made at R_c + 2: the first held edge's at k = 1,
+and the MUX edges' at k = 2, where the held edge's decision reaches EARLY one cycle after the tick. The
+tick cannot move later in the 40-cycle run, because the fourth SAR decision already falls on cycle 32.
 
 ## Choosing k
 

@@ -225,6 +225,18 @@ schematic unless marked as model figures.
   single-ended output of this latch avoids. It is not fixed. The decision itself does not depend on the
   direction.
 
+- **Retiming flop too slow to EARLY.** The first retiming flop (R24) made both clock phases with two
+  inverters from ICLK and drove EARLY three gates behind the slave's transmission gate. ICLK to EARLY
+  was 302 ps at tt (det bench at tt on the tree before b8dfc82, schematic), which leaves little of the
+  530 ps by which LCLK follows ICLK at ss. ICLK now drives one device of every transmission gate
+  itself, and EARLY hangs one gate behind the slave node (178 ps at tt, 252 at ss_hot on 714c011).
+- **Retiming flop hold thin without a delay.** With the latch buffer's output wired straight to the
+  flop, the next REF-first decision reached the flop 149 ps after ICLK at tt, a hold margin of 111 ps
+  against the flop's need (same run). The decision runs about 30 % faster at ff_cold (203 against
+  287 ps at 5 ps, in a study deck of one detector at 1 and 5 ps outside CI on the tree before b8dfc82,
+  schematic), so the row would have failed there. A loaded inverter with a weak pull-down now sits in
+  front of the flop, and the hold margin at ff_cold is 187 ps (det bench on 714c011).
+
 ## Acquisition (capture, launch, sequencer)
 
 - **Port name reused as an internal node.** The launch cell's latch node was named like one of its ports, which
@@ -413,6 +425,9 @@ points, because each point at a larger cap takes more Newton iterations and more
 
 ## Simulation
 
+- **Loop variable beside a node path.** In a control loop, `v(xdet$s.qn)` is read by ngspice as the
+  variable `s.qn`, which does not exist, and every measure on it failed. The det bench copies each
+  detector's nodes to plain vectors (`latch1`, `data1` and so on) before the loop.
 - **Node names replaced by parameters.** In instance lines with many nodes, ngspice's numparam replaced a node
   called `vdd` by the value of the parameter `vdd`, without a message. The top cell's supply node is VPWR and
   no node shares a name with a parameter.

@@ -153,7 +153,7 @@ The bench's loop model (`tb/loop_model.h`) reads `model/params_tt.inc`, `params_
 - EARLY is high when error + t_ap < 0. It is decided on the codes applied at one tick and sampled at the next.
 - The acquisition follows the `div` cell and the XSPICE model. A request made at one tick closes the window at the ICLK rise R_c five cycles later, and the next tick reads the capture at R_c + 3 cycles plus the ICLK to LCLK delay (4·t_buf, as in the XSPICE model). The MUX passes the ICLK rises R_c − 2 to R_c, and the held line sends its first edge from R_c + 1.
 - Only the MUX edges from R_c − 2 and R_c − 1 can launch inside the window, so the window reaches T_fixed(16) below 2·tCK + t_u_fwd/2 (k of 1 or 2). A longer loop fires no launch.
-- The detector samples FB at every REF rise, and FB is the OR of the MUX pulses and the held pulses, each tCK/2 wide. At the read tick the bench presents the decision of the last REF rise before it, and at every later tick the decision on the codes of the tick before. The first held edge is decided at R_c + (1 + k) cycles − t_buf, before the read tick for k of 1 and 2 and before the next tick for any k the window reaches. In the transistor loop the margin at the read tick at k = 2 is only the ICLK buffer plus about 50 ps at ss_hot (`doc/acquisition.md`), because the detector resolves slowly there.
+- The detector samples FB at every REF rise, and FB is the OR of the MUX pulses and the held pulses, each tCK/2 wide. The detector's retiming flop passes each decision on at the next ICLK rise, so at the read tick the bench presents the decision of the REF rise before the last one (R_c + 2 cycles − t_buf), and at every later tick the decision on the codes of the tick before. The first held edge is decided at R_c + (1 + k) cycles − t_buf, so the read tick sees it at k = 1 and sees the MUX edges' decision at k = 2. Every later tick sees a held decision for any k the window reaches.
 - A request made while PD is high, or cut by a STBY rise before the next tick, fires no launch and leaves the line's count as it was.
 
 t_rx drops out because both detector inputs pass a receiver.
