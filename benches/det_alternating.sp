@@ -107,9 +107,10 @@ let data6 = v(xdet6.xret.data)
 * and EARLY 1.75 cycles after it, once the next ICLK rise has taken the decision. Decisions are
 * timed from the REF rise at the pin to the latch buffer's output, and EARLY from the ICLK rise
 * that takes it. The setup time runs from the flop's data input, behind its delay stage, to the
-* next ICLK rise, and the hold time from that ICLK rise to the next decision's edge there. Channels 2 to 5 are judged at cycles
-* 2 to 9 for the wrong decisions. Channels 1 and 5 and the 533 MHz channel give the times of
-* classes 0 to 7: FB-first and REF-first at 1 and 5 ps at 800 MHz, then the same at 533 MHz.
+* next ICLK rise, and the hold time from that ICLK rise to the next decision's edge there.
+* Channels 2 to 5 are judged at cycles 2 to 9 for the wrong decisions. Channels 1 and 5 and the
+* 533 MHz channel give the times of classes 0 to 7: FB-first and REF-first at 1 and 5 ps at
+* 800 MHz, then the same at 533 MHz.
 set wrong = 0
 set wrong_near = 0
 set decide_rise = 0
@@ -204,7 +205,9 @@ foreach s 1 2 3 4 5 6
   end
 end
 
-* A class never timed keeps 1 s, and a decision the next cycle did not move keeps 0 hold time.
+* A class never timed reads -1 s, and a decision the next cycle did not move keeps 0 hold time.
+let setup_time = setup_time - 2*(setup_time gt 0.5)
+let hold_time = hold_time - 2*(hold_time gt 0.5)
 let det_wrong_decisions = $wrong
 let early_wrong_decisions = $wrong_near
 let det_rise_ps = $decide_rise*1e12

@@ -53,8 +53,8 @@ foreach frequency {800 533} {
         set hold_worst [expr {min($hold_worst, $hold)}]
     }
 }
-# A wrong retimed decision at 1 ps or at 533 MHz fails both rows.
-if {[spice::value $alternating early_wrong_decisions] != 0} {
+# A wrong retimed decision in any case fails both rows.
+if {[spice::value $alternating early_wrong_decisions] != 0 || [spice::value $alternating det_wrong_decisions] != 0} {
     set setup_worst -9999
     set hold_worst -9999
 }

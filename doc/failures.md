@@ -422,6 +422,18 @@ points, because each point at a larger cap takes more Newton iterations and more
   and the loop locks in 35 cycles (`make loop CORNER=tt`, 2026-12-20, schematic). The unit at tt moved
   from 98.0 to 109.6 ps, and the power at tt from 9.29 to 10.20 mW, because the earlier figure counted
   the charge the decoupling gave up as it drooped.
+- **Stale first SAR step after the retiming (R24).** With the detector's decision retimed a cycle later,
+  the read tick after an acquisition sees the decision of REF rise R_c + 2. At k = 2 that decision rests
+  on the MUX edges, not on the first held edge, and a calibrated part takes its first SAR step on it. At
+  tt the 40-cycle loop stepped the wrong way, ended its SAR at code 15 where the held line needs about
+  25, and did not lock within the run: coarse lock 30 cycles, lock_cycles 999, final error -104.5 ps,
+  against 4 and 20 cycles before (loop bench at tt on fe5461f, schematic, `--samples 0`). The model
+  followed it (model_dev_ps 38.9). The noiseless TRACK run beside it is unaffected (static error
+  -16.6 ps, jitter 35.8 ps p-p, 4 codes). The logic bench does not see it, because its first-SAR case
+  starts uncalibrated, and an uncalibrated part takes its first step a tick after the read. Two fixes
+  are open: the calibrated part also steps a tick after the read, which costs 8 cycles and needs a
+  longer loop run, or the sequencer closes the window a cycle earlier against LCLK so that the read
+  tick follows the first held decision again. Neither was built, and ss_hot and ff_cold were not run.
 
 ## Simulation
 
