@@ -430,10 +430,20 @@ points, because each point at a larger cap takes more Newton iterations and more
   against 4 and 20 cycles before (loop bench at tt on fe5461f, schematic, `--samples 0`). The model
   followed it (model_dev_ps 38.9). The noiseless TRACK run beside it is unaffected (static error
   -16.6 ps, jitter 35.8 ps p-p, 4 codes). The logic bench does not see it, because its first-SAR case
-  starts uncalibrated, and an uncalibrated part takes its first step a tick after the read. Two fixes
-  are open: the calibrated part also steps a tick after the read, which costs 8 cycles and needs a
-  longer loop run, or the sequencer closes the window a cycle earlier against LCLK so that the read
-  tick follows the first held decision again. Neither was built, and ss_hot and ff_cold were not run.
+  starts uncalibrated, and an uncalibrated part takes its first step a tick after the read. ss_hot and
+  ff_cold were not run on transistors. The XSPICE model from +300 ps (`model/run.tcl -preset 300` with
+  the committed parameter files) shows the same:
+
+  | Model lock, cycles (800 / 533 MHz) | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | Before the retiming (503170e) | 19 / 18 | 35 / 35 | 18 / 18 |
+  | Retimed (dac499e) | 999 / 18 | 999 / 999 | 18 / 18 |
+  | Retimed, calibrated part steps a tick after the read (scratch copy) | 27 / 26 | 999 / 999 | 26 / 26 |
+
+  A first step a tick after the read therefore costs 8 cycles and leaves ss_hot past the 40-cycle run
+  and the 36-cycle row, so it was not taken in. A sequencer that closes the window a cycle earlier
+  against LCLK, so that the read tick follows the first held decision again, is not built. It has to
+  keep the request's arrival, a tick plus the logic's delay, and the MUX edges that k = 2 needs.
 
 ## Simulation
 
