@@ -22,7 +22,9 @@ the decision and never route the latch to the logic.
 - The dummy detector on RX_B carries the same stage on ICLKB, so both clock lines see the same load.
 - The XSPICE model and the logic bench's loop model carry the cycle of latency. After an acquisition
   the read tick sees the decision of the REF rise at R_c + 2. That is the first held edge at k = 1 and the
-  MUX edges at k = 2 (`doc/acquisition.md`).
+  MUX edges at k = 2 (`doc/acquisition.md`). A calibrated part takes its first SAR step on the read tick,
+  so at k = 2 that step no longer follows the held line, and the 40-cycle loop at tt does not lock
+  (`doc/failures.md`, loop bench).
 
 The ICLK rise one cycle after the deciding REF rise is the only CK edge that suits. The ICLK fall after
 that REF rise comes 625 ps plus the ICLK buffer after it at 800 MHz, less than the 0.1 ps decision time
