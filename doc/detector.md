@@ -20,6 +20,9 @@ the decision and never route the latch to the logic.
 - One loaded inverter (about 20 fF) sits in front of the flop. Its weak pull-down holds back the
   REF-first edge, which is the fast one at ff_cold.
 - The dummy detector on RX_B carries the same stage on ICLKB, so both clock lines see the same load.
+  The two stages add 0.040 mW at tt, 0.018 in the detectors and 0.022 in the clock buffers (power bench
+  at tt, schematic: 9.210 mW on e4aa089 against 9.170 on 503170e). ICLK rises 1.5 ps later and its
+  edge is 1.9 ps slower (rx bench at tt, same two commits), equally on ICLKB.
 - The XSPICE model and the logic bench's loop model carry the cycle of latency. After an acquisition
   the read tick sees the decision of the REF rise at R_c + 2. That is the first held edge at k = 1 and the
   MUX edges at k = 2 (`doc/acquisition.md`). A calibrated part takes its first SAR step on the read tick,
