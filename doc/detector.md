@@ -55,11 +55,11 @@ Figures from the det bench on commit 714c011 (schematic):
 |---|---|---|---|
 | Decision time at 0.1 ps from the flip point, ps | 482 | 701 | 323 |
 | Flop setup need, ps | 201 | 281 | 162 |
-| Flop hold need, ps | −14 | −19 | 7 |
+| Flop hold need, ps | -14 | -19 | 7 |
 | Worst setup margin (`early_setup`), ps | 547 | 219 | 749 |
 | Worst hold margin (`early_hold`), ps | 313 | 516 | 187 |
 | ICLK rise to EARLY, ps | 178 | 252 | 125 |
-| Detector offset (`det_offset`), ps | −0.41 | −0.53 | −0.30 |
+| Detector offset (`det_offset`), ps | -0.41 | -0.53 | -0.30 |
 
 The worst setup case is always the 0.1 ps decision at 800 MHz, and the worst hold case the REF-first
 decision at 5 ps after an FB-first one. At ss_hot EARLY is settled 252 ps after ICLK, about 280 ps
