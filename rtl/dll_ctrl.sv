@@ -350,11 +350,10 @@ module dll_ctrl #(
             end
           end
 
-          // Before a calibration the first SAR step waits one tick after the
-          // read, so that it rests on the held line at the new count, because a
-          // wrong first step would spoil unit_lsb. A calibrated part steps on
-          // the read tick. A wrong step there only costs TRACK a few ticks, and
-          // the 40-cycle loop run has no tick to spare.
+          // The first SAR step waits one tick after the read, so that it
+          // rests on the held line at the new count. The detector's decision
+          // reaches the logic a CK cycle after its REF rise, and at k = 2 the
+          // read tick still sees the decision of the MUX edges.
           //
           // The request goes out one tick after code 16 is applied, so the
           // fine bank has latched it before the forward run is measured. No
@@ -368,9 +367,8 @@ module dll_ctrl #(
             end else if (capture_ok) begin
               state_q   <= SAR;
               count     <= captured[4:0];
-              fine_code <= (cal_valid && early) ? CODE_MID + 5'd8
-                         : cal_valid            ? CODE_MID - 5'd8 : CODE_MID;
-              sar_step  <= cal_valid ? 4'd4 : 4'd8;
+              fine_code <= CODE_MID;
+              sar_step  <= 4'd8;
               retried   <= 1'b0;
               home_kind <= HOME_BASE;
               corrected <= 1'b0;

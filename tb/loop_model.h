@@ -155,8 +155,7 @@ struct Loop {
   // ACQUISITION AND READ TICK
   // Times are taken from the ICLK rise R_c that closes the window. The MUX passes the rises R_c - 2
   // to R_c, the held line sends its first edge from R_c + 1, and the tick that reads the capture
-  // follows R_c + 3 by the ICLK to LCLK delay. A calibrated part takes its first SAR decision on the
-  // read tick, and an uncalibrated one a tick later.
+  // follows R_c + 3 by the ICLK to LCLK delay. The first SAR decision comes a tick after the read.
   double lclk_delay() const { return 4 * p.buf; }
 
   double read_tick() const { return 3 * tck + lclk_delay(); }

@@ -25,9 +25,9 @@ the decision and never route the latch to the logic.
   edge is 1.9 ps slower (rx bench at tt, same two commits), equally on ICLKB.
 - The XSPICE model and the logic bench's loop model carry the cycle of latency. After an acquisition
   the read tick sees the decision of the REF rise at R_c + 2. That is the first held edge at k = 1 and the
-  MUX edges at k = 2 (`doc/acquisition.md`). A calibrated part takes its first SAR step on the read tick,
-  so at k = 2 that step no longer follows the held line, and the 40-cycle loop at tt does not lock
-  (`doc/failures.md`, loop bench).
+  MUX edges at k = 2 (`doc/acquisition.md`). The first SAR step therefore waits a tick after the
+  read in every part (`doc/logic.md`). With the step on the read tick the 40-cycle loop at tt did not
+  lock (`doc/failures.md`).
 
 The ICLK rise one cycle after the deciding REF rise is the only CK edge that suits. The ICLK fall after
 that REF rise comes 625 ps plus the ICLK buffer after it at 800 MHz, less than the 0.1 ps decision time

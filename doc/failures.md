@@ -440,10 +440,12 @@ points, because each point at a larger cap takes more Newton iterations and more
   | Retimed (dac499e) | 999 / 18 | 999 / 999 | 18 / 18 |
   | Retimed, calibrated part steps a tick after the read (scratch copy) | 27 / 26 | 999 / 999 | 26 / 26 |
 
-  A first step a tick after the read therefore costs 8 cycles and leaves ss_hot past the 40-cycle run
-  and the 36-cycle row, so it was not taken in. A sequencer that closes the window a cycle earlier
-  against LCLK, so that the read tick follows the first held decision again, is not built. It has to
-  keep the request's arrival, a tick plus the logic's delay, and the MUX edges that k = 2 needs.
+  Fix: every part now takes its first SAR step a tick after the read (`doc/logic.md`). It costs 8 cycles
+  of lock. The model from +300 ps then misses the 40-cycle run at ss_hot, where the model already led
+  the transistors by 16 cycles (35 against 19 in the CI run of 7531810), so the transistor loop rows
+  judge it. A sequencer that closes the window a cycle earlier against LCLK would save the tick, but the
+  request arrives a tick plus the logic's delay after LCLK and k = 2 needs the MUX edges, so no such
+  sequence was found.
 
 ## Simulation
 

@@ -44,7 +44,7 @@ Mode 2 must be given a `START_LSB` of 1 or more, because TRACK uses `unit_lsb` f
 |---|---|---|---|
 | 0 | POWERUP | codes held, receivers biased | 4 ticks, then TRACK if the calibration and the codes are valid, else ACQUIRE |
 | 1 | ACQUIRE | code 16 applied for a tick, then ACQREQ for one tick (never while STBY is remembered), then the capture is read | Count 0 to 31 with FIRED goes to SAR. Count 32 or no launch twice gives CAL_FAIL. |
-| 2 | SAR | successive approximation of the fine code from 16 in steps of 8, 4, 2 and 1, the first step one tick after the read unless the calibration is valid | 4 decisions, then TRACK if the calibration is valid, else CALIBRATE |
+| 2 | SAR | successive approximation of the fine code from 16 in steps of 8, 4, 2 and 1, the first step one tick after the read | 4 decisions, then TRACK if the calibration is valid, else CALIBRATE |
 | 3 | CALIBRATE | count stepped by one unit, second SAR, `unit_lsb` from the two codes, count and code restored. A first SAR on a rail moves the count once, and count 0 with FB late searches the next k (see Calibration). | TRACK, or CAL_FAIL on a second rail, a failed search, or `unit_lsb` outside 4 to 28 |
 | 4 | TRACK | ±1 LSB a tick. At code 31 (early) or 0 (late) the count steps and the code moves by `unit_lsb`. | re-acquisition on a loss of lock or at a rail of the line |
 | 5 | STANDBY | codes held | LCLK returns with STBY low, then POWERUP |
@@ -66,7 +66,7 @@ Code 6 is unused and returns to POWERUP.
 
 From reset the product runs POWERUP for ticks 1 to 4 and enters ACQUIRE with code 16. ACQREQ goes out at tick 5, so the code has been applied for a whole tick and FINE has latched it before the forward run. The capture loads the line by itself from the freeze, and the logic copies the count from `count_t` at tick 6 and leaves the code at 16. The first SAR decision is taken at tick 7 and the SAR ends at tick 10. CALIBRATE takes ticks 11 to 16 and TRACK starts at tick 17. In the logic bench LOCK comes at tick 20 (160 CK cycles) at every corner and both frequencies.
 
-The first SAR decision waits one tick after the read so that it always rests on the held line at the new count. A wrong first step would leave the first SAR up to 8 codes off and spoil `unit_lsb`. A calibrated part, in a re-acquisition or in `START_MODE` 1, still takes its first step on the read tick. There a wrong step only costs TRACK a few ticks, and the 40-cycle transistor loop run has no tick to spare. With the later step in both cases, the model from a 300 ps preset at ss_hot and 800 MHz no longer locked within its 40 cycles, against cycle 35 with the step on the read tick (`make model CORNER=ss PRESET=300`, 2026-12-21, committed parameter files). At k = 2 and ss_hot the read tick sees the first held edge in the model and in the logic bench, but in the transistor loop the margin is only about 50 ps (`doc/acquisition.md`).
+The first SAR decision waits one tick after the read so that it always rests on the held line at the new count, in a calibrated part as well as an uncalibrated one. The detector's decision reaches EARLY a CK cycle after its REF rise (`doc/detector.md`), so at k = 2 the read tick sees the decision of the MUX edges, and a calibrated part that stepped on it ended its SAR at code 15 where the held line needs about 25 (loop bench at tt on fe5461f, schematic, `doc/failures.md`). A wrong first step leaves the SAR up to 8 codes off, which TRACK takes 8 ticks to walk back. The later step costs one tick in a re-acquisition and in the loop bench's `START_MODE` 1 run. In the model from a 300 ps preset at ss_hot and 800 MHz that tick takes lock past the 40-cycle run, while the transistor loop there locked in 19 cycles with the step on the read tick (CI run of 7531810), so the transistor rows have the room and the model's lead at ss_hot stays under `model_agreement`.
 
 Note that the SAR takes four decisions on a 5-bit code, so it always ends on an odd code. The two SAR results of CALIBRATE therefore differ by an even number, and `unit_lsb` is within two codes of the true ratio t_u/t_lsb.
 
@@ -198,7 +198,7 @@ The seven cases that CALIBRATE used to fail now pass:
 - One sweep offset at every corner and frequency but tt at 800 MHz, and `calibrate_at_count_0_ratio_13`, read count 0 with FB late. Where the step up to count 1 fails they now search the next k and lock at count 0 (tick 38 to 44). `calibrate_at_count_0_ratio_13` ends at count 0, code 12, with `unit_lsb` 12 against 13.
 - In `sweep_tt_533` count 16 held FB 139 ps late and the first SAR ended on code 1. It now calibrates from count 15 and locks at count 16, code 2, at tick 26. `drift_top_rail` at tt starts in the same way from count 31 and passes.
 
-One case fails and is listed (`tests/misses`, `dll:spec:logic_bench` in `signoff/pending`). In `temperature_walk_ff_cold_800` LOCK is held through the walk, and the check is made on the tick the drift stops. While TRACK follows a drift of d ps a tick with one-LSB steps, the error reaches t_lsb + d just before each double step. The last block drifts at −0.81 ps a tick, and the error is then −5.6 ps at code 14, 0.2 ps beyond one LSB (5.9 ps) once t_ap is counted. From the next tick the loop dithers on codes 15 and 16. A first-order loop with one-LSB steps cannot keep within one LSB under a ramp, so the logic is unchanged here. Taking the check one tick after the drift stops, or allowing t_lsb plus the last drift, would pass it. Because of this case the logic bench still fails without the planted fault.
+One case fails and is listed (`tests/misses`, `dll:spec:logic_bench` in `signoff/pending`). In `temperature_walk_ss_hot_533` LOCK is held through the walk, and the check is made on the tick the drift stops. While TRACK follows a drift of d ps a tick with one-LSB steps, the error reaches t_lsb + d just before each double step. The error is then −13.0 ps at code 23, 0.45 ps beyond one LSB (13.05 ps) once t_ap is counted. A first-order loop with one-LSB steps cannot keep within one LSB under a ramp, so the logic is unchanged here. Taking the check one tick after the drift stops, or allowing t_lsb plus the last drift, would pass it. Because of this case the logic bench still fails without the planted fault. Before the first SAR step of a calibrated part moved a tick later, the same check failed in `temperature_walk_ff_cold_800` instead (−5.6 ps at code 14, 0.2 ps beyond one LSB), and that case now passes.
 
 The `div` cell's read tick comes three cycles after R_c and decides the first held edge in time at k = 1 and 2, so the first SAR was already right at ss_hot and 800 MHz in the bench and the model before the step was moved. `first_sar_before_held_edge_ss_hot_800` now checks that an uncalibrated part leaves the code at 16 on the read tick. A copy of the logic that steps on the read tick fails it.
 
