@@ -69,11 +69,11 @@ proc start_decks {names vreg pass} {
                     TCK [format %.6g $tck] STEPS $steps]]
             }
             forward {spice::start forward blocks_forward.sp [dict merge [dict create CORNER $corner] $rail]}
-            path - path4 {
+            path - path4 - path5 {
                 lassign [deck_settings $pass $name] cycles steps
                 set open [format %.6g [expr {$cycles * $tck}]]
                 set fields [dict create CORNER $corner TCK [format %.6g $tck] STEPS $steps \
-                    COUNT [expr {$name eq "path" ? 0 : 4}] NAME $deck OPEN $open STOP $open]
+                    COUNT [dict get {path 0 path4 4 path5 5} $name] NAME $deck OPEN $open STOP $open]
                 if {$deck eq $model_fit::path_deck} {
                     dict set fields STOP [format %.6g [model_fit::ck_time $model_fit::path_stop]]
                 }
@@ -206,6 +206,7 @@ proc finish_blocks {} {
     lassign [spice::finish forward] forward forward_s
     lassign [spice::finish path] path path_s
     lassign [spice::finish path4] path4 path4_s
+    lassign [spice::finish path5] path5 path5_s
     lassign [spice::finish fine] fine fine_s
 
     # UNITS
@@ -235,12 +236,15 @@ proc finish_blocks {} {
     set path4_error [open_loop_error $table]
     set path4_delay [open_loop_delay $table]
 
+    # An odd count enters the line on the falling edge, which the even counts 0 and 4 never show.
+    set path5_error [open_loop_error [blocks_table path5 {v(ck) v(ckb) v(repp) v(repn)}]]
+
     set fine_range [expr {[spice::value $fine t_fine31] - [spice::value $fine t_fine0]}]
 
     return [dict create unit $unit fwd $fwd bwd $bwd line_full $line_full count0 $count0 \
         fine_range $fine_range replica $replica path_error $path_error path4_error $path4_error \
-        path_delay $path_delay path4_delay $path4_delay \
-        seconds [expr {max($hold_s, $forward_s, $path_s, $path4_s, $fine_s)}]]
+        path5_error $path5_error path_delay $path_delay path4_delay $path4_delay \
+        seconds [expr {max($hold_s, $forward_s, $path_s, $path4_s, $path5_s, $fine_s)}]]
 }
 
 proc print_rail {rail seconds} {
@@ -268,6 +272,9 @@ proc print_blocks {blocks} {
     say [measure::figure line_reach_ns [expr {$line_full + $replica}] 1e9]
     say [measure::figure path_error_ps $path_error 1e12]
     say [measure::figure path4_error_ps $path4_error 1e12]
+    say [measure::figure path5_error_ps $path5_error 1e12]
+    set parity [expr {$path5_error - $path4_error - $bwd}]
+    say [measure::figure count_parity_ps [expr {$parity - $tck * round($parity / $tck)}] 1e12]
     say [measure::figure path_delay_ps $path_delay 1e12]
     say [measure::figure path4_delay_ps $path4_delay 1e12]
 
@@ -299,7 +306,7 @@ proc say {line} {
 proc blocks_stage {} {
     global tck started
     set rail [first_pass [regulator_curve]]
-    set decks {hold forward path path4 fine}
+    set decks {hold forward path path4 path5 fine}
     if {$tck == $model_fit::tck} {
         set model_fit::path_deck path
     } else {

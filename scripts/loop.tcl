@@ -11,13 +11,16 @@ if {[info exists ::env(LOOP_CYCLES)] && $::env(LOOP_CYCLES) ne ""} {
 }
 
 # PRESET COUNT
-# The open loops give the error at fine code 16 at counts 0 and 4. Above count 0 each unit moves it by one
-# backward unit delay from the count-4 figure, which holds the first unit's extra turn-round delay; the
-# error is taken modulo the clock period. The smallest count that lands within half a unit of the preset
-# is taken, to keep the line short.
+# The open loops give the error at fine code 16 at counts 0, 4 and 5. Above count 0 each unit moves it by
+# one backward unit delay from the count-4 or count-5 figure, whichever shares the count's parity,
+# because an odd count enters the line on the falling edge and the even counts alone miss it by up to
+# most of a unit. The error is taken modulo the clock period. The smallest count that lands within half a
+# unit of the preset is taken, to keep the line short.
 proc preset_error {blocks count tck} {
     if {$count == 0} {
         set error [dict get $blocks path_error]
+    } elseif {$count % 2} {
+        set error [expr {[dict get $blocks path5_error] + ($count - 5) * [dict get $blocks bwd]}]
     } else {
         set error [expr {[dict get $blocks path4_error] + ($count - 4) * [dict get $blocks bwd]}]
     }
@@ -76,26 +79,28 @@ proc run_pairs {deck table cycles} {
 }
 
 # TRACK DITHER
-# The dither run starts in TRACK at the settled codes and runs four ticks after the pre-roll. Its
-# figures are taken over the last three, once the first decision has been applied.
-set dither_cycles 32
+# The dither run starts in TRACK and runs as long as the 40-cycle deck, five ticks after the pre-roll, so
+# that it adds no wall time beside it. A start within two LSBs of the settled code leaves room for the
+# walk and two reversals.
+set dither_cycles 40
 
-# The settled codes are the smallest count whose error at code 16 the fine bank can trim to within half
-# an LSB (fine_range/31) with a code of 1 to 30, as the window takes the shortest run. The error at each
-# count comes from the open loops as for the preset count. No count reaching that falls back to the
-# smallest remaining error.
+# The settled count is the one nearest the need, which the window reads, and the code is the one that
+# trims its error at code 16 to zero. Where the code would leave 1 to 30, the count on the need's other
+# side is taken if it trims closer.
 proc dither_start {blocks unit_lsb} {
     global tck preroll dither_cycles corner
     set lsb [expr {[dict get $blocks fine_range] / 31.0}]
+    set need [measure::needed_count [dict get $blocks path_delay] [dict get $blocks path4_delay] \
+        [dict get $blocks bwd] $tck]
+    set nearest [expr {max(0, min(31, round($need)))}]
+    set other [expr {max(0, min(31, $nearest + ($need < $nearest ? -1 : 1)))}]
     set best_miss Inf
-    for {set trial 0} {$trial <= 31} {incr trial} {
-        set trial_code [measure::trim_code [preset_error $blocks $trial $tck] $lsb]
-        set miss [expr {abs([preset_error $blocks $trial $tck] + ($trial_code - 16) * $lsb)}]
-        if {$miss < $best_miss} {
+    foreach trial [list $nearest $other] {
+        set error [preset_error $blocks $trial $tck]
+        set trial_code [measure::trim_code $error $lsb]
+        set miss [expr {abs($error + ($trial_code - 16) * $lsb)}]
+        if {$miss < $best_miss - $lsb / 2} {
             lassign [list $trial $trial_code $miss] count code best_miss
-        }
-        if {$miss <= $lsb / 2} {
-            break
         }
     }
 
@@ -103,27 +108,70 @@ proc dither_start {blocks unit_lsb} {
     set fields [dict create CORNER $corner TCK [format %.6g $tck] PREROLL $preroll CYCLES $dither_cycles \
         COUNT $count VREG [format %.6f [dict get $blocks vreg_loop]] NAME dither LOGIC $logic]
     spice::start dither loop.sp $fields
-    return [dict create count $count code $code]
+    return [dict create count $count code $code need $need]
 }
 
-proc dither_figures {start seconds} {
+# DLLCLKT DUTY
+# Cycles that start at a DLLCLKT rise from FROM on, each up to the next rise.
+proc output_duties {table from} {
+    global vdd
+    return [measure::duties [measure::column $table time] [measure::column $table v(dllclkt)] \
+        [expr {$vdd / 2}] $from 0.1]
+}
+
+proc dither_figures {start seconds unit_lsb} {
     global vdd preroll dither_cycles
-    set table [measure::read_table [file join $spice::folder dither.dat] \
-        {time v(ck) v(ckb) v(dllclkt) v(xdll.repp) v(xdll.repn) v(c0) v(c1) v(c2) v(c3) v(c4)}]
+    set counts {}
+    for {set index 1} {$index <= 31} {incr index} {
+        lappend counts v(t$index)
+    }
+    set table [measure::read_table [file join $spice::folder dither.dat] [concat \
+        {time v(ck) v(ckb) v(dllclkt) v(xdll.repp) v(xdll.repn) v(c0) v(c1) v(c2) v(c3) v(c4)} $counts]]
     set pairs [run_pairs dither $table [expr {$preroll + $dither_cycles}]]
-    set first [expr {$preroll + 8}]
+    set ck_edges [dict get $pairs ck_edges]
+    set times [measure::column $table time]
+
+    # CODE HISTORY
+    # Code and count as one delay position, so a count step at a rail reads as a move, not a reversal.
+    set columns [lmap index {0 1 2 3 4} {measure::column $table v(c$index)}]
+    set weights {1 2 4 8 16}
+    foreach name $counts {
+        lappend columns [measure::column $table $name]
+        lappend weights $unit_lsb
+    }
+    set history [measure::positions $times $columns $weights $vdd]
+    set turns [measure::reversals [lmap entry $history {lindex $entry 1}]]
+    set tick [lindex $ck_edges [expr {$preroll + 8}]]
+    set codes [measure::codes $times [lrange $columns 0 4] $vdd $tick [lindex $times end]]
+
+    # MEASURED CYCLES
+    # From the first CK edge after the first reversal took effect. A run with no reversal is measured
+    # from its first tick, and its track_dither figure fails it.
+    if {[llength $turns]} {
+        set from [lindex $history [lindex $turns 0] 0]
+    } else {
+        puts "dither: no reversal, so the figures below are taken from the first tick"
+        set from $tick
+    }
+    set first [llength [lmap edge $ck_edges {expr {$edge < $from ? 1 : [continue]}}]]
+    if {$first > [llength $ck_edges] - 2} {
+        puts "dither: the first reversal leaves fewer than two cycles, so the figures below are taken from the first tick"
+        set first [expr {$preroll + 8}]
+    }
     set errors [measure::delays [lrange [dict get $pairs error_pairs] $first end]]
     set delays [measure::delays [lrange [dict get $pairs delay_pairs] $first end]]
     set static [measure::mean $errors]
     set jitter [measure::pp $delays]
+    set duties [output_duties $table [lindex $ck_edges $first]]
 
-    set times [measure::column $table time]
-    set bits [lmap index {0 1 2 3 4} {measure::column $table v(c$index)}]
-    set codes [measure::codes $times $bits $vdd [lindex [dict get $pairs ck_edges] $first] [lindex $times end]]
-
+    puts [measure::figure dither_need_count [dict get $start need]]
     puts [measure::figure dither_start_count [dict get $start count]]
     puts [measure::figure dither_start_code [dict get $start code]]
     puts [measure::figure dither_cycles $dither_cycles]
+    puts "dither: positions (count * unit_lsb + code) by time: [lmap entry $history {format %.4gns:%g \
+        [expr {[lindex $entry 0] * 1e9}] [lindex $entry 1]}]"
+    puts [measure::figure dither_reversals [llength $turns]]
+    puts [measure::figure dither_measured_from_cycle [expr {$first - $preroll}]]
     puts [measure::figure dither_measured_cycles [llength $errors]]
     puts "dither: fine codes seen after the first tick: $codes"
     puts [measure::figure dither_codes [llength $codes]]
@@ -131,7 +179,10 @@ proc dither_figures {start seconds} {
     puts [measure::figure dither_jitter_pp_ps $jitter 1e12]
     puts [measure::figure static_error_ps $static 1e12]
     puts [measure::figure det_jitter_pp_ps $jitter 1e12]
+    puts "dither: DLLCLKT duty of each measured cycle, %: [lmap duty $duties {format %.2f $duty}]"
+    puts [measure::figure dither_duty_pct [measure::worst_duty $duties]]
     puts [measure::figure dither_run_s $seconds]
+    return $duties
 }
 
 proc run_loop {blocks preset} {
@@ -249,6 +300,17 @@ proc run_loop {blocks preset} {
         puts [measure::figure dllclkb_skew_ps [measure::worst [measure::delays $pairs]] 1e12]
     }
 
+    # DLLCLKT DUTY OVER THE LOCKED CYCLES
+    # A lock in the last two cycles leaves no whole output cycle, and counts as no lock here.
+    if {$lock_index >= 0 && $lock_index < $loop_cycles - 2} {
+        set locked_duties [output_duties $table $locked_from]
+        puts "loop: DLLCLKT duty of each locked cycle, %: [lmap duty $locked_duties {format %.2f $duty}]"
+        puts [measure::figure locked_duty_pct [measure::worst_duty $locked_duties]]
+    } else {
+        puts "loop: no locked output cycle, so DLLCLKT's duty over locked cycles is not measured"
+        set locked_duties {}
+    }
+
     # FINAL CODES
     set code 0
     for {set index 4} {$index >= 0} {incr index -1} {
@@ -283,5 +345,13 @@ proc run_loop {blocks preset} {
     puts [measure::figure loop_cpu_s [spice::value $log "Transient analysis time"]]
     puts [measure::figure loop_run_s $seconds]
 
-    dither_figures $dither [lindex $dither_run 1]
+    set dither_duties [dither_figures $dither [lindex $dither_run 1] $unit_lsb]
+
+    # LOOP DUTY
+    # Without locked cycles in the 40-cycle deck the figure is 999, so the TRACK run cannot pass it alone.
+    if {[llength $locked_duties]} {
+        puts [measure::figure loop_duty_pct [measure::worst_duty [concat $locked_duties $dither_duties]]]
+    } else {
+        puts [measure::figure loop_duty_pct 999]
+    }
 }

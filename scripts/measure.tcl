@@ -5,7 +5,7 @@ namespace eval measure {
     namespace export read_table column crossings diff_crossings match delays missing \
         caused_delays duty lock_index coarse_lock window_edge pp mean worst static_error \
         jitter_pp ck_replica_errors ck_output_delays needed_count trim_code codes figure \
-        interpolate
+        interpolate duties worst_duty positions reversals
 }
 
 # NUMBERS
@@ -338,6 +338,49 @@ proc measure::duty {times values level {hysteresis 0}} {
     return [dict create cycles $cycles mean [mean $cycles]]
 }
 
+# The duty of every cycle that starts at a rise at or after FROM and ends at the next rise. A trace
+# that holds no such cycle is an error, so a lost output cannot pass as a good duty.
+proc measure::duties {times values level from {hysteresis 0}} {
+    set from [Number $from duties]
+    set rises {}
+    set falls {}
+    foreach event [Events $times $values $level $hysteresis] {
+        lassign $event time kind
+        lappend [expr {$kind eq "rise" ? "rises" : "falls"}] $time
+    }
+
+    set cycles {}
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        if {$rise < $from} {
+            continue
+        }
+        set fall [lsearch -inline -real -sorted -bisect $falls $next]
+        if {$fall eq "" || $fall <= $rise || $fall >= $next} {
+            error "measure: duties: no fall between the rises at [format %.6g $rise] and [format %.6g $next]"
+        }
+        lappend cycles [expr {100.0 * ($fall - $rise) / ($next - $rise)}]
+    }
+    if {[llength $cycles] == 0} {
+        error "measure: duties: no whole cycle starts at or after [format %.6g $from]"
+    }
+    return $cycles
+}
+
+# The duty farthest from 50 %. Ties keep the earlier value.
+proc measure::worst_duty {duties} {
+    set duties [Numbers $duties worst_duty]
+    set result [lindex $duties 0]
+    foreach duty $duties {
+        if {$duty < 0 || $duty > 100} {
+            error "measure: worst_duty: $duty is not a duty in %"
+        }
+        if {abs($duty - 50) > abs($result - 50)} {
+            set result $duty
+        }
+    }
+    return $result
+}
+
 # STATISTICS
 
 proc measure::pp {values} {
@@ -603,6 +646,71 @@ proc measure::codes {times bits supply from to} {
         error "measure: codes: no settled code between [format %.6g $from] and [format %.6g $to]"
     }
     return [lsort -integer -unique $seen]
+}
+
+# The weighted sum of COLUMNS at each settled sample, as {time value} at the first sample and at every
+# change. Samples with any column away from both rails are passed over, as for codes.
+proc measure::positions {times columns weights supply} {
+    set times [Ascending $times positions]
+    if {[llength $columns] == 0 || [llength $columns] != [llength $weights]} {
+        error "measure: positions: [llength $columns] columns but [llength $weights] weights"
+    }
+    set weights [Numbers $weights positions]
+    set checked {}
+    foreach column $columns {
+        set column [Numbers $column positions]
+        if {[llength $column] != [llength $times]} {
+            error "measure: positions: [llength $times] times but a column has [llength $column] values"
+        }
+        lappend checked $column
+    }
+    set supply [Number $supply positions]
+    if {$supply <= 0} {
+        error "measure: positions: the supply must be positive"
+    }
+    set margin [expr {$supply / 10.0}]
+
+    set history {}
+    set last ""
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        set value 0
+        foreach column $checked weight $weights {
+            set level [lindex $column $index]
+            if {$level >= $supply - $margin} {
+                set value [expr {$value + $weight}]
+            } elseif {$level > $margin} {
+                set value ""
+                break
+            }
+        }
+        if {$value ne "" && $value != $last} {
+            lappend history [list [lindex $times $index] $value]
+            set last $value
+        }
+    }
+    if {[llength $history] == 0} {
+        error "measure: positions: no settled sample"
+    }
+    return $history
+}
+
+# Indices of the values that reverse the previous move. Equal neighbours make no move.
+proc measure::reversals {values} {
+    set values [Numbers $values reversals]
+    set result {}
+    set direction 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        set step [expr {[lindex $values $index] - [lindex $values $index-1]}]
+        if {$step == 0} {
+            continue
+        }
+        set move [expr {$step > 0 ? 1 : -1}]
+        if {$direction != 0 && $move != $direction} {
+            lappend result $index
+        }
+        set direction $move
+    }
+    return $result
 }
 
 # OUTPUT

@@ -154,6 +154,29 @@ expect duty_unequal {
 } {cycles {30 50} mean 40} $exact
 expect_error duty_one_rise {measure::duty $trapezoid_t $trapezoid_v 0.9} "*no complete cycle*"
 
+# DLLCLKT rises at 570 ps + k*1250 ps, so a start at 2 ns drops the first two cycles.
+expect duties_forty {measure::duties $time $dllclkt 0.9 0} {40 40 40 40} 1e-6
+expect duties_from {measure::duties $time $dllclkt 0.9 2e-9} {40 40} 1e-6
+expect duties_from_rise {measure::duties $time $dllclkt 0.9 1.82e-9} {40 40 40} 1e-6
+expect duties_inverted {measure::duties $time [lmap v $dllclkt {expr {1.8 - $v}}] 0.9 0} {60 60 60 60} 1e-6
+set skewed_t {0 95 105 395 405 1095 1105 1595 1605 2095 2105 2200}
+set skewed_v {0 0 1 1 0 0 1 1 0 0 1 1}
+expect duties_unequal {measure::duties $skewed_t $skewed_v 0.5 0} {30 50} $exact
+expect_error duties_after_last {measure::duties $time $dllclkt 0.9 5e-9} "*no whole cycle*"
+expect_error duties_flat {measure::duties {0 1 2} {1.8 1.8 1.8} 0.9 0} "*no whole cycle*"
+expect_error duties_missing_start {measure::duties $time $dllclkt 0.9 missing} "*an edge is missing"
+expect_error duties_garbled {measure::duties $skewed_t [lreplace $skewed_v 3 3 1,0] 0.5 0} "*not a finite number"
+
+expect worst_duty_high_last {measure::worst_duty {48 53}} 53 $exact
+expect worst_duty_high_first {measure::worst_duty {53 48}} 53 $exact
+expect worst_duty_low_last {measure::worst_duty {52.5 46.5}} 46.5 $exact
+expect worst_duty_low_first {measure::worst_duty {46.5 52.5}} 46.5 $exact
+expect worst_duty_tie {measure::worst_duty {47 53}} 47 $exact
+expect_error worst_duty_empty {measure::worst_duty {}} "*empty list"
+expect_error worst_duty_missing {measure::worst_duty {49 missing}} "*an edge is missing"
+expect_error worst_duty_garbled {measure::worst_duty {49 nan}} "*not a finite number"
+expect_error worst_duty_fraction {measure::worst_duty {0.48 120}} "*not a duty*"
+
 # STATISTICS
 
 expect pp_max_first {measure::pp {4 -2 1}} 6 $exact
@@ -258,6 +281,31 @@ expect_error codes_missing {measure::codes $times [lreplace $step 0 0 {1.8 missi
 expect_error codes_garbled {measure::codes $times [lreplace $step 4 4 {0 0 0 0.9 1.8 nan 1.8}] 1.8 0 6} \
     "*not a finite number"
 expect_error codes_empty_span {measure::codes $times $step 1.8 6 0} "*must be positive"
+
+# CODE POSITIONS AND REVERSALS
+
+# The same step with a count bit worth 6 that rises with it: 15 then 16 + 6.
+set count_bit {0 0 0 0.9 1.8 1.8 1.8}
+expect positions_step {measure::positions $times [concat $step [list $count_bit]] {1 2 4 8 16 6} 1.8} \
+    {{0 15} {4 22}} $exact
+expect positions_down {measure::positions $times [concat $back [list [lreverse $count_bit]]] {1 2 4 8 16 6} 1.8} \
+    {{0 22} {4 15}} $exact
+expect_error positions_halfway {measure::positions {0 1} {{0.9 0.9}} 1 1.8} "*no settled sample"
+expect_error positions_weights {measure::positions $times $step {1 2 4 8} 1.8} "*5 columns but 4 weights"
+expect_error positions_short {measure::positions $times [lreplace $step 1 1 {0 1.8}] {1 2 4 8 16} 1.8} \
+    "*a column has 2 values"
+expect_error positions_garbled {measure::positions $times [lreplace $step 4 4 {0 0 0 0.9 1.8 inf 1.8}] {1 2 4 8 16} 1.8} \
+    "*not a finite number"
+
+expect reversals_walk {measure::reversals {22 23 24 25}} {}
+expect reversals_walk_down {measure::reversals {25 24 23 22}} {}
+expect reversals_dither {measure::reversals {22 23 22 23}} {2 3}
+expect reversals_dither_down {measure::reversals {23 22 23 22}} {2 3}
+expect reversals_after_walk {measure::reversals {20 21 22 23 22 23 22}} {4 5 6}
+expect reversals_equal_neighbours {measure::reversals {22 23 23 22}} 3
+expect reversals_one {measure::reversals 22} {}
+expect_error reversals_empty {measure::reversals {}} "*empty list"
+expect_error reversals_garbled {measure::reversals {22 2x 22}} "*not a finite number"
 
 # OUTPUT
 
