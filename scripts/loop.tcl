@@ -79,14 +79,16 @@ proc run_pairs {deck table cycles} {
 }
 
 # TRACK DITHER
-# The dither run starts in TRACK and runs as long as the 40-cycle deck, five ticks after the pre-roll, so
-# that it adds no wall time beside it. A start within two LSBs of the settled code leaves room for the
-# walk and two reversals.
-set dither_cycles 40
+# The dither run starts in TRACK and runs 44 cycles after the pre-roll, so its first tick comes on cycle
+# 8 and its fifth on cycle 40, a few cycles before the end. Five moves give two reversals from a start
+# up to two LSBs from the nearer of the two dither codes. The four cycles beyond the 40-cycle deck are
+# what the loop bench's wall time pays for it.
+set dither_cycles 44
 
-# The settled count is the one nearest the need, which the window reads, and the code is the one that
-# trims its error at code 16 to zero. Where the code would leave 1 to 30, the count on the need's other
-# side is taken if it trims closer.
+# The start is the count nearest the need and the code that trims its error at code 16 to zero. The
+# window reads a count within about half a count of the need, so at a need near a half count the run
+# may dither one count away from the 40-cycle deck, at a code as good. Where the code would leave 1 to
+# 30, the count on the need's other side is taken if it trims closer.
 proc dither_start {blocks unit_lsb} {
     global tck preroll dither_cycles corner
     set lsb [expr {[dict get $blocks fine_range] / 31.0}]
@@ -139,7 +141,7 @@ proc dither_figures {start seconds unit_lsb} {
         lappend columns [measure::column $table $name]
         lappend weights $unit_lsb
     }
-    set history [measure::positions $times $columns $weights $vdd]
+    set history [measure::positions $times $columns $weights $vdd [lindex $ck_edges $preroll]]
     set turns [measure::reversals [lmap entry $history {lindex $entry 1}]]
     set tick [lindex $ck_edges [expr {$preroll + 8}]]
     set codes [measure::codes $times [lrange $columns 0 4] $vdd $tick [lindex $times end]]

@@ -648,10 +648,12 @@ proc measure::codes {times bits supply from to} {
     return [lsort -integer -unique $seen]
 }
 
-# The weighted sum of COLUMNS at each settled sample, as {time value} at the first sample and at every
-# change. Samples with any column away from both rails are passed over, as for codes.
-proc measure::positions {times columns weights supply} {
+# The weighted sum of COLUMNS at each settled sample from FROM on, as {time value} at the first such
+# sample and at every change. Samples with any column away from both rails are passed over, as for
+# codes.
+proc measure::positions {times columns weights supply from} {
     set times [Ascending $times positions]
+    set from [Number $from positions]
     if {[llength $columns] == 0 || [llength $columns] != [llength $weights]} {
         error "measure: positions: [llength $columns] columns but [llength $weights] weights"
     }
@@ -673,6 +675,9 @@ proc measure::positions {times columns weights supply} {
     set history {}
     set last ""
     for {set index 0} {$index < [llength $times]} {incr index} {
+        if {[lindex $times $index] < $from} {
+            continue
+        }
         set value 0
         foreach column $checked weight $weights {
             set level [lindex $column $index]
@@ -689,7 +694,7 @@ proc measure::positions {times columns weights supply} {
         }
     }
     if {[llength $history] == 0} {
-        error "measure: positions: no settled sample"
+        error "measure: positions: no settled sample from [format %.6g $from] on"
     }
     return $history
 }

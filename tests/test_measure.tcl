@@ -286,16 +286,21 @@ expect_error codes_empty_span {measure::codes $times $step 1.8 6 0} "*must be po
 
 # The same step with a count bit worth 6 that rises with it: 15 then 16 + 6.
 set count_bit {0 0 0 0.9 1.8 1.8 1.8}
-expect positions_step {measure::positions $times [concat $step [list $count_bit]] {1 2 4 8 16 6} 1.8} \
+expect positions_step {measure::positions $times [concat $step [list $count_bit]] {1 2 4 8 16 6} 1.8 0} \
     {{0 15} {4 22}} $exact
-expect positions_down {measure::positions $times [concat $back [list [lreverse $count_bit]]] {1 2 4 8 16 6} 1.8} \
+expect positions_down {measure::positions $times [concat $back [list [lreverse $count_bit]]] {1 2 4 8 16 6} 1.8 0} \
     {{0 22} {4 15}} $exact
-expect_error positions_halfway {measure::positions {0 1} {{0.9 0.9}} 1 1.8} "*no settled sample"
-expect_error positions_weights {measure::positions $times $step {1 2 4 8} 1.8} "*5 columns but 4 weights"
-expect_error positions_short {measure::positions $times [lreplace $step 1 1 {0 1.8}] {1 2 4 8 16} 1.8} \
+expect positions_from {measure::positions $times [concat $step [list $count_bit]] {1 2 4 8 16 6} 1.8 1.5} \
+    {{2 15} {4 22}} $exact
+expect positions_after_step {measure::positions $times [concat $step [list $count_bit]] {1 2 4 8 16 6} 1.8 5} \
+    {{5 22}} $exact
+expect_error positions_halfway {measure::positions {0 1} {{0.9 0.9}} 1 1.8 0} "*no settled sample*"
+expect_error positions_weights {measure::positions $times $step {1 2 4 8} 1.8 0} "*5 columns but 4 weights"
+expect_error positions_short {measure::positions $times [lreplace $step 1 1 {0 1.8}] {1 2 4 8 16} 1.8 0} \
     "*a column has 2 values"
-expect_error positions_garbled {measure::positions $times [lreplace $step 4 4 {0 0 0 0.9 1.8 inf 1.8}] {1 2 4 8 16} 1.8} \
+expect_error positions_garbled {measure::positions $times [lreplace $step 4 4 {0 0 0 0.9 1.8 inf 1.8}] {1 2 4 8 16} 1.8 0} \
     "*not a finite number"
+expect_error positions_missing_from {measure::positions $times $step {1 2 4 8 16} 1.8 missing} "*an edge is missing"
 
 expect reversals_walk {measure::reversals {22 23 24 25}} {}
 expect reversals_walk_down {measure::reversals {25 24 23 22}} {}
