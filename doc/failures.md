@@ -411,6 +411,40 @@ points, because each point at a larger cap takes more Newton iterations and more
   from 98.0 to 109.6 ps, and the power at tt from 9.29 to 10.20 mW, because the earlier figure counted
   the charge the decoupling gave up as it drooped.
 
+- **TRACK run walked instead of dithering** (R31). The TRACK deck started at the smallest count whose
+  error at code 16 the fine bank could trim, and took the error at every count from the count-4 open
+  loop. Both were wrong. The window reads a count near the need, not the smallest one, so at ss_hot (need
+  2.79) and ff_cold (need 2.57) the deck started at count 2 while the 40-cycle deck settled at count 3.
+  An odd count also enters the line on the falling edge, and the even counts 0 and 4 cannot show what
+  that costs. The replica then came 30 ps earlier than predicted at tt (count 1, 347 ps predicted and
+  317 ps measured, `doc/runs/loop_tt_plus300.txt`) and 95 to 99 ps earlier at ss_hot (counts 3 and 5,
+  `doc/runs/loop_ss_hot_from_lock.txt` and `loop_ss_hot_plus300.txt`), which is how the tt deck came to
+  start at code 22 where the loop settles at 25 and spent its four ticks walking. The blocks stage now
+  runs a third open loop at count 5, odd counts take their error from it, and the deck starts at the
+  count nearest the need. The count-5 loop puts odd counts 33.5 ps (tt), 103.2 ps (ss_hot) and 12.1 ps
+  (ff_cold) earlier than the count-4 loop predicts (`count_parity_ps`, loop bench on b8a2682 at each
+  corner, schematic). The same correction moved the
+  40-cycle deck's preset at ss_hot from count 5 (198 ps measured for a 300 ps aim) to count 14 (318 ps),
+  and it still locks in 19 cycles. The deck now runs 44 cycles, so its fifth move falls inside the run,
+  and it reverses at least twice at every corner. At tt it dithers one count above the 40-cycle deck,
+  because the need is 9.51 and the window reads 9.
+
+| Loop bench, b8a2682, schematic | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Need / TRACK start count, code | 9.51 / 10, 11 | 2.79 / 3, 22 | 2.58 / 3, 13 |
+| 40-cycle deck final count, code | 9, 25 | 3, 21 | 3, 11 |
+| Reversals (codes seen) | 3 (9 to 11) | 4 (21, 22) | 3 (11 to 13) |
+| TRACK static error, jitter from the first reversal, ps | +1.0, 12.1 p-p | -5.7, 16.9 p-p | -3.2, 7.5 p-p |
+
+- **DLLCLKT duty at even counts** (R28). The loop_duty row reads 45.83 % at tt, in the TRACK run at
+  count 10, while the 40-cycle deck at count 9 gives 48.68 to 49.46 % (loop bench, b8a2682, tt,
+  schematic). The cause is the lines' parity split (`duty_by_count` in `signoff/pending`), which this
+  change leaves as it was.
+- **Reversal counted at reset.** The first reversal count read the code history from time 0, where the
+  logic's outputs are low until its reset pulse, so the step to the start code counted as a move. The tt
+  run reported three reversals, the first false, and took its jitter from cycle 9 of a walk that had not
+  turned (loop bench at tt, 537c4d8, schematic). The history now starts at the run's first CK edge.
+
 ## Simulation
 
 - **Node names replaced by parameters.** In instance lines with many nodes, ngspice's numparam replaced a node
