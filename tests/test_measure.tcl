@@ -175,7 +175,7 @@ expect worst_duty_tie {measure::worst_duty {47 53}} 47 $exact
 expect_error worst_duty_empty {measure::worst_duty {}} "*empty list"
 expect_error worst_duty_missing {measure::worst_duty {49 missing}} "*an edge is missing"
 expect_error worst_duty_garbled {measure::worst_duty {49 nan}} "*not a finite number"
-expect_error worst_duty_fraction {measure::worst_duty {0.48 120}} "*not a duty*"
+expect_error worst_duty_over_hundred {measure::worst_duty {48 120}} "*not a duty*"
 
 # STATISTICS
 
