@@ -440,8 +440,9 @@ points, because each point at a larger cap takes more Newton iterations and more
   | Retimed (dac499e) | 999 / 18 | 999 / 999 | 18 / 18 |
   | Retimed, calibrated part steps a tick after the read (scratch copy) | 27 / 26 | 999 / 999 | 26 / 26 |
 
-  Fix: every part now takes its first SAR step a tick after the read (`doc/logic.md`). It costs 8 cycles
-  of lock. The model from +300 ps then misses the 40-cycle run at ss_hot, where the model already led
+  Fix: every part now takes its first SAR step a tick after the read (`doc/logic.md`). The 40-cycle loop
+  at tt then locks in 35 cycles with coarse lock in 4 (loop bench at tt on a015eff, schematic), 15 cycles
+  later than before the retiming, near the 36-cycle row. The model from +300 ps then misses the 40-cycle run at ss_hot, where the model already led
   the transistors by 16 cycles (35 against 19 in the CI run of 7531810), so the transistor loop rows
   judge it. A sequencer that closes the window a cycle earlier against LCLK would save the tick, but the
   request arrives a tick plus the logic's delay after LCLK and k = 2 needs the MUX edges, so no such
