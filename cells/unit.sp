@@ -1,4 +1,4 @@
-.subckt unit AL AR FE FEB TL TLB TR TRB IN S VDD VSS
+.subckt unit AL AR FE FEB TL TLB TR TRB IN PINDOWN PINUP S VDD VSS
 
 * FORWARD AL TO AR
 * Data devices sit at the output and are drawn as two fingers around one drain, to keep the line node light.
@@ -32,6 +32,20 @@ xent_n2 ent_n TRB IN VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.1233 as=0.24
 xent_p1 AL TR ent_p VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.1015 pd=1.98 ps=0.99 $ small, it loads the node in both modes
 xent_np AL TRB ent_p VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ below n1, trimmed for forward and backward units within 1 % with the gated entry clocks
 xent_p2 ent_p TLB IN VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015 pd=3.79 ps=7.58 $ off the node, sets the rising entry edge
+
+* NODE ABOVE THE ENTRY
+* In hold the entry unit turns on one half of its forward inverter, so its AR no longer floats.
+* A floating AR kept whatever level the line's history left there, and through the forward data
+* devices that level set the entry node's load. The rise and fall lines held different levels, which
+* split the handed-on duty by 3.7 % between odd and even counts (tt). An even unit pulls AR low and an
+* odd unit pulls it high, each time AL reaches its idle level, so AR rests at its own idle level and the
+* capture never reads it as passed. line16 ties PINDOWN to TRB in even units and PINUP to TR in odd
+* units, and holds the other pair off, so every unit is the same cell. Both pairs sit on the enable
+* side, off the line nodes.
+xpin_n1 fwd_n TL pin_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum, it only pins a node
+xpin_n2 pin_n PINDOWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xpin_p1 fwd_p TLB pin_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum
+xpin_p2 pin_p PINUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * SENSE
 xsense_n S AL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on the node
