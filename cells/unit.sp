@@ -27,7 +27,7 @@ xbwd_ne bwd_n TR VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015
 * The entry node swings to VDD, 0.2 V above the rail. The p drains on it are then forward biased by
 * 0.2 V, which draws no measurable current.
 xent_n1 AL TL ent_n VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.087 pd=1.78 ps=0.89 $ small, it loads the node in both modes
-xent_pn AL TLB ent_n VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ same size as p1
+xent_pn AL TLB ent_n VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ below p1, it gives back the hold load that the pin drains add
 xent_n2 ent_n TRB IN VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.1233 as=0.2465 pd=1.14 ps=2.28 $ off the node, sets the falling entry edge
 xent_p1 AL TR ent_p VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.1015 pd=1.98 ps=0.99 $ small, it loads the node in both modes
 xent_np AL TRB ent_p VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ below n1, trimmed for forward and backward units within 1 % with the gated entry clocks
@@ -41,11 +41,13 @@ xent_p2 ent_p TLB IN VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015
 * odd unit pulls it high, each time AL reaches its idle level, so AR rests at its own idle level and the
 * capture never reads it as passed. line16 ties PINDOWN to TRB in even units and PINUP to TR in odd
 * units, and holds the other pair off, so every unit is the same cell. Both pairs sit on the enable
-* side, off the line nodes.
-xpin_n1 fwd_n TL pin_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum, it only pins a node
-xpin_n2 pin_n PINDOWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xpin_p1 fwd_p TLB pin_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum
-xpin_p2 pin_p PINUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+* side, off the line nodes. In hold a disabled forward inverter still passes part of each AR rise onto
+* fwd_n (and each fall onto fwd_p), so the device gated by the pin line sits next to those nodes. It
+* is off below the entry and adds only its drain there.
+xpin_n1 fwd_n PINDOWN pin_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ minimum, it only pins a node
+xpin_n2 pin_n TL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xpin_p1 fwd_p PINUP pin_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ minimum
+xpin_p2 pin_p TLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * SENSE
 xsense_n S AL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on the node
