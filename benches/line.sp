@@ -1,4 +1,4 @@
-Line: DLLCLKT duty at count 16 and 800 MHz, fine codes 0, 16 and 31, @CORNER@
+Line: DLLCLKT duty at 800 MHz, count 16 at fine codes 0, 16 and 31 and the operating counts at 31, @CORNER@
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/cells/line.sp"
@@ -34,20 +34,19 @@ xdivn divclk iclk 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=
 xdivbp divclkb iclkb vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xdivbn divclkb iclkb 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* LINES AT COUNT 16
+* LINES
 xvreg vddl vreg_cell 0 vreg
 .ic v(xvreg.gate)={vdd}
 vlines vreg_cell vreg 0 $ meters the lines' current
-* thermometer held by the capture outputs, static here
 xliner a0r a32r 0 vpwr
-+ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr vpwr t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
 + iclk iclkb
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
 + vreg 0 line
 xlinef a0f a32f 0 vpwr
-+ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr vpwr t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
 + iclkb iclk
 + sf0 sf1 sf2 sf3 sf4 sf5 sf6 sf7 sf8 sf9 sf10 sf11 sf12 sf13 sf14 sf15 sf16 sf17 sf18 sf19 sf20 sf21 sf22 sf23 sf24 sf25 sf26 sf27 sf28 sf29 sf30 sf31
 + vreg 0 line
@@ -124,6 +123,41 @@ xs30_p s30_y s30 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.
 xs31_n s31_y s31 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs31_p s31_y s31 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
+* COUNT
+* Count 16 until SWITCH_ODD, then COUNT_ODD until SWITCH_EVEN, then COUNT_EVEN. Bits 0, 1 and 17 to 31
+* never change and are tied.
+.param count_odd=16 count_even=16 switch_odd=1 switch_even=2 count_edge=30p
+vt2 t2 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(2<=count_odd)} {switch_even} {vdd*(2<=count_odd)} {switch_even+count_edge} {vdd*(2<=count_even)})
+vtb2 tb2 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(2>count_odd)} {switch_even} {vdd*(2>count_odd)} {switch_even+count_edge} {vdd*(2>count_even)})
+vt3 t3 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(3<=count_odd)} {switch_even} {vdd*(3<=count_odd)} {switch_even+count_edge} {vdd*(3<=count_even)})
+vtb3 tb3 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(3>count_odd)} {switch_even} {vdd*(3>count_odd)} {switch_even+count_edge} {vdd*(3>count_even)})
+vt4 t4 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(4<=count_odd)} {switch_even} {vdd*(4<=count_odd)} {switch_even+count_edge} {vdd*(4<=count_even)})
+vtb4 tb4 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(4>count_odd)} {switch_even} {vdd*(4>count_odd)} {switch_even+count_edge} {vdd*(4>count_even)})
+vt5 t5 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(5<=count_odd)} {switch_even} {vdd*(5<=count_odd)} {switch_even+count_edge} {vdd*(5<=count_even)})
+vtb5 tb5 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(5>count_odd)} {switch_even} {vdd*(5>count_odd)} {switch_even+count_edge} {vdd*(5>count_even)})
+vt6 t6 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(6<=count_odd)} {switch_even} {vdd*(6<=count_odd)} {switch_even+count_edge} {vdd*(6<=count_even)})
+vtb6 tb6 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(6>count_odd)} {switch_even} {vdd*(6>count_odd)} {switch_even+count_edge} {vdd*(6>count_even)})
+vt7 t7 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(7<=count_odd)} {switch_even} {vdd*(7<=count_odd)} {switch_even+count_edge} {vdd*(7<=count_even)})
+vtb7 tb7 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(7>count_odd)} {switch_even} {vdd*(7>count_odd)} {switch_even+count_edge} {vdd*(7>count_even)})
+vt8 t8 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(8<=count_odd)} {switch_even} {vdd*(8<=count_odd)} {switch_even+count_edge} {vdd*(8<=count_even)})
+vtb8 tb8 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(8>count_odd)} {switch_even} {vdd*(8>count_odd)} {switch_even+count_edge} {vdd*(8>count_even)})
+vt9 t9 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(9<=count_odd)} {switch_even} {vdd*(9<=count_odd)} {switch_even+count_edge} {vdd*(9<=count_even)})
+vtb9 tb9 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(9>count_odd)} {switch_even} {vdd*(9>count_odd)} {switch_even+count_edge} {vdd*(9>count_even)})
+vt10 t10 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(10<=count_odd)} {switch_even} {vdd*(10<=count_odd)} {switch_even+count_edge} {vdd*(10<=count_even)})
+vtb10 tb10 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(10>count_odd)} {switch_even} {vdd*(10>count_odd)} {switch_even+count_edge} {vdd*(10>count_even)})
+vt11 t11 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(11<=count_odd)} {switch_even} {vdd*(11<=count_odd)} {switch_even+count_edge} {vdd*(11<=count_even)})
+vtb11 tb11 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(11>count_odd)} {switch_even} {vdd*(11>count_odd)} {switch_even+count_edge} {vdd*(11>count_even)})
+vt12 t12 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(12<=count_odd)} {switch_even} {vdd*(12<=count_odd)} {switch_even+count_edge} {vdd*(12<=count_even)})
+vtb12 tb12 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(12>count_odd)} {switch_even} {vdd*(12>count_odd)} {switch_even+count_edge} {vdd*(12>count_even)})
+vt13 t13 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(13<=count_odd)} {switch_even} {vdd*(13<=count_odd)} {switch_even+count_edge} {vdd*(13<=count_even)})
+vtb13 tb13 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(13>count_odd)} {switch_even} {vdd*(13>count_odd)} {switch_even+count_edge} {vdd*(13>count_even)})
+vt14 t14 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(14<=count_odd)} {switch_even} {vdd*(14<=count_odd)} {switch_even+count_edge} {vdd*(14<=count_even)})
+vtb14 tb14 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(14>count_odd)} {switch_even} {vdd*(14>count_odd)} {switch_even+count_edge} {vdd*(14>count_even)})
+vt15 t15 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(15<=count_odd)} {switch_even} {vdd*(15<=count_odd)} {switch_even+count_edge} {vdd*(15<=count_even)})
+vtb15 tb15 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(15>count_odd)} {switch_even} {vdd*(15>count_odd)} {switch_even+count_edge} {vdd*(15>count_even)})
+vt16 t16 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(16<=count_odd)} {switch_even} {vdd*(16<=count_odd)} {switch_even+count_edge} {vdd*(16<=count_even)})
+vtb16 tb16 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(16>count_odd)} {switch_even} {vdd*(16>count_odd)} {switch_even+count_edge} {vdd*(16>count_even)})
+
 * FINE CODE
 * The measured run steps the code from 0 to 16 at SWITCH16 and from 16 to 31 at SWITCH31. The
 * line-current run holds code 16.
@@ -159,7 +193,7 @@ sset vreg vreg_set set_on 0 preset_switch
 xvregdc vddl vreg_dc 0 vreg
 rlines_dc vreg_dc 0 1g
 
-.tran 2p 32.5n 0 10p
+.tran 2p 52.5n 0 10p
 
 .control
 save v(vreg) v(vpwr) v(dllclkt) v(a0r) v(a0f) v(iclk) v(iclkb) v(q) v(fout) v(outt) i(vlines) v(vreg_dc)
@@ -181,8 +215,33 @@ meas tran lines_level avg v(vreg) from=$&load_from to=$&load_to
 let load = lines_level / lines_current
 set release = "$&load_from"
 
+* OPERATING COUNTS
+* The odd and even counts on either side of the corner's 800 MHz lock. The loop decks of the CI run of
+* 7531810 held count 9 at tt and counts 2 and 3 at ss_hot and ff_cold. The tt crossings take tt's counts.
+set count_odd = 0
+set count_even = 0
+foreach name tt tt_cap_high tt_cap_low
+  strcmp other "@CORNER@" "$name"
+  if $other = 0
+    set count_odd = 9
+    set count_even = 10
+  end
+end
+foreach name ss_hot ff_cold
+  strcmp other "@CORNER@" "$name"
+  if $other = 0
+    set count_odd = 3
+    set count_even = 2
+  end
+end
+if $count_odd = 0
+  echo "line: no operating counts for the corner @CORNER@"
+  quit
+end
+
 * SEGMENTS
-* One measured run takes the codes in turn. Each switch comes a quarter cycle after a rise of this
+* One measured run takes count 16 at codes 0, 16 and 31, and then the odd and the even count at code 31,
+* where FINE loses most at ss_hot. Each switch comes a quarter cycle after a rise of this
 * run's DLLCLKT, where no DLLCLKT edge of the codes either side and no SUM output edge (on which the
 * fine latches open and close) lies within 80 ps at tt, ss_hot or ff_cold. Code 0 is timed from 3.5
 * cycles after its first rise, as in a run of its own, so its fifth timed rise comes about eight cycles
@@ -190,8 +249,10 @@ set release = "$&load_from"
 * samples at tt did), so its segment ends 9.25 cycles after this run's first rise. Codes 16 and 31 are
 * timed from two cycles after their switch, because every edge from the second one on is settled at tt.
 * At ss_hot the lines' duty still drifts and a code creeps for several cycles after a step, so codes 16
-* and 31 read 0.07 and 0.42 % lower there than in runs of their own (doc/failures.md). A segment whose
-* fifth timed rise falls after the next switch or after the end of the run prints no figures.
+* and 31 read 0.07 and 0.42 % lower there than in runs of their own (doc/failures.md). The counts are
+* timed from three cycles after their switch, one more than the codes, for the lines to settle at the
+* new count. A segment whose fifth timed rise falls after the next switch or after
+* the end of the run prints no figures.
 let half_out = v(vpwr)[0] / 2
 let pre_first = -1
 meas tran pre_first when v(dllclkt)=$&half_out rise=1
@@ -200,11 +261,16 @@ if pre_first < 0
   quit
 end
 set settle_cycles = 2
+set count_cycles = 3
 let switch16 = pre_first + 9.25 * 1.25e-9
 let switch31 = switch16 + ($settle_cycles + 5) * 1.25e-9
-let run_stop = switch31 + ($settle_cycles + 5.25) * 1.25e-9
+let switch_odd = switch31 + ($settle_cycles + 5) * 1.25e-9
+let switch_even = switch_odd + ($count_cycles + 5) * 1.25e-9
+let run_stop = switch_even + ($count_cycles + 5.25) * 1.25e-9
 set switch16 = "$&switch16"
 set switch31 = "$&switch31"
+set switch_odd = "$&switch_odd"
+set switch_even = "$&switch_even"
 set run_stop = "$&run_stop"
 
 * EQUILIBRIUM
@@ -221,6 +287,10 @@ set failed = 0
 alterparam c4_start = 0
 alterparam switch16 = $switch16
 alterparam switch31 = $switch31
+alterparam count_odd = $count_odd
+alterparam count_even = $count_even
+alterparam switch_odd = $switch_odd
+alterparam switch_even = $switch_even
 alterparam release = $release
 reset
 alter vset = $preset
@@ -233,12 +303,16 @@ meas tran first when v(dllclkt)=$&half rise=1
 let settle0 = first + 3.5 * 1.25e-9
 let settle16 = $switch16 + $settle_cycles * 1.25e-9
 let settle31 = $switch31 + $settle_cycles * 1.25e-9
+let settleodd = $switch_odd + $count_cycles * 1.25e-9
+let settleeven = $switch_even + $count_cycles * 1.25e-9
 let bound0 = $switch16
 let bound16 = $switch31
-let bound31 = $run_stop
+let bound31 = $switch_odd
+let boundodd = $switch_even
+let boundeven = $run_stop
 
-* CODES 0, 16 AND 31
-foreach code 0 16 31
+* COUNT 16 AT CODES 0, 16 AND 31, THEN THE ODD AND EVEN COUNTS
+foreach code 0 16 31 odd even
   let settle = settle$code
   let r1 = -1
   let r2 = -1
@@ -262,11 +336,11 @@ foreach code 0 16 31
   meas tran vreg_end avg v(vreg) from=$&r4 to=$&r5
   set vreg_level = "$&vreg_end"
   if first < 0 | r1 < 0 | r5 < 0 | f4 < 0
-    echo "line: DLLCLKT has fewer than five rises after settling at code $code"
+    echo "line: DLLCLKT has fewer than five rises after settling in segment $code"
     set failed = 1
   end
   if r5 > bound$code
-    echo "line: the fifth timed rise at code $code comes after its segment ends"
+    echo "line: the fifth timed rise in segment $code comes after its segment ends"
     set failed = 1
   end
   let duty = 100 * (f1 + f2 + f3 + f4 - r1 - r2 - r3 - r4) / (r5 - r1)
@@ -286,9 +360,10 @@ foreach code 0 16 31
   let duty$code = duty
 end
 
-* STAGES AT CODE 16
-* One settled cycle each. The lines pass the ICLK and ICLKB rises to SUM, which is set by the A0R
-* rise and reset by the A0F rise, so the spacing of each rise pair is the duty handed on.
+* STAGES
+* One settled cycle each at count 16 and code 16, and the lines alone at the odd and even counts. The
+* lines pass the ICLK and ICLKB rises to SUM, which is set by the A0R rise and reset by the A0F rise,
+* so the spacing of each rise pair is the duty handed on.
 let settle = settle16
 let half_line = mean(v(vreg)) / 2
 let stage = -1
@@ -299,6 +374,18 @@ meas tran reset_rise when v(a0f)=$&half_line rise=1 td=$&set_rise
 meas tran set_next when v(a0r)=$&half_line rise=2 td=$&settle
 let stage = 100 * (reset_rise - set_rise) / (set_next - set_rise)
 set lines_duty = "$&stage"
+foreach count odd even
+  let settle = settle$count
+  let set_rise = -1
+  let reset_rise = -1
+  let set_next = -1
+  meas tran set_rise when v(a0r)=$&half_line rise=1 td=$&settle
+  meas tran reset_rise when v(a0f)=$&half_line rise=1 td=$&set_rise
+  meas tran set_next when v(a0r)=$&half_line rise=2 td=$&settle
+  let stage = 100 * (reset_rise - set_rise) / (set_next - set_rise)
+  set lines_duty_$count = "$&stage"
+end
+let settle = settle16
 meas tran iclk_r1 when v(iclk)=$&half rise=1 td=$&settle
 meas tran iclkb_r1 when v(iclkb)=$&half rise=1 td=$&iclk_r1
 meas tran iclk_r2 when v(iclk)=$&half rise=2 td=$&settle
@@ -326,6 +413,12 @@ if $failed = 0
   let duty_code0_pct = duty0
   let duty_code16_pct = duty16
   let duty_code31_pct = duty31
+  let count_odd = $count_odd
+  let count_even = $count_even
+  let duty_odd_pct = dutyodd
+  let duty_even_pct = dutyeven
+  let lines_duty_odd_pct = $lines_duty_odd
+  let lines_duty_even_pct = $lines_duty_even
   let duty_settle_pct = $spread
   let clocks_duty_pct = $clocks_duty
   let lines_duty_pct = $lines_duty
@@ -336,6 +429,7 @@ if $failed = 0
   let vreg_preset_v = $preset
   let vreg_drift_mv = $drift
   print duty_pct duty_code0_pct duty_code16_pct duty_code31_pct duty_settle_pct
+  print count_odd count_even duty_odd_pct duty_even_pct lines_duty_odd_pct lines_duty_even_pct
   print clocks_duty_pct lines_duty_pct sum_duty_pct fine_duty_pct split_duty_pct
   print vreg_v vreg_preset_v vreg_drift_mv
 end
