@@ -45,8 +45,8 @@ xliner a0r a32r 0 vpwr
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
 + vreg 0 line
 xlinef a0f a32f 0 vpwr
-+ vpwr vpwr t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr vpwr tf2 tf3 tf4 tf5 tf6 tf7 tf8 tf9 tf10 tf11 tf12 tf13 tf14 tf15 tf16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 tbf2 tbf3 tbf4 tbf5 tbf6 tbf7 tbf8 tbf9 tbf10 tbf11 tbf12 tbf13 tbf14 tbf15 tbf16 vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
 + iclkb iclk
 + sf0 sf1 sf2 sf3 sf4 sf5 sf6 sf7 sf8 sf9 sf10 sf11 sf12 sf13 sf14 sf15 sf16 sf17 sf18 sf19 sf20 sf21 sf22 sf23 sf24 sf25 sf26 sf27 sf28 sf29 sf30 sf31
 + vreg 0 line
@@ -124,8 +124,8 @@ xs31_n s31_y s31 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xs31_p s31_y s31 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * COUNT
-* Count 16 until SWITCH_ODD, then COUNT_ODD until SWITCH_EVEN, then COUNT_EVEN. Bits 0, 1 and 17 to 31
-* never change and are tied.
+* Count 16 until SWITCH_ODD, then COUNT_ODD until SWITCH_EVEN, then COUNT_EVEN. The fall line loads half
+* a period after the rise line. Bits 0, 1 and 17 to 31 never change and are tied.
 .param count_odd=16 count_even=16 switch_odd=1 switch_even=2 count_edge=30p
 vt2 t2 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(2<=count_odd)} {switch_even} {vdd*(2<=count_odd)} {switch_even+count_edge} {vdd*(2<=count_even)})
 vtb2 tb2 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(2>count_odd)} {switch_even} {vdd*(2>count_odd)} {switch_even+count_edge} {vdd*(2>count_even)})
@@ -157,6 +157,36 @@ vt15 t15 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(15<=coun
 vtb15 tb15 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(15>count_odd)} {switch_even} {vdd*(15>count_odd)} {switch_even+count_edge} {vdd*(15>count_even)})
 vt16 t16 0 pwl(0 {vdd} {switch_odd} {vdd} {switch_odd+count_edge} {vdd*(16<=count_odd)} {switch_even} {vdd*(16<=count_odd)} {switch_even+count_edge} {vdd*(16<=count_even)})
 vtb16 tb16 0 pwl(0 0 {switch_odd} 0 {switch_odd+count_edge} {vdd*(16>count_odd)} {switch_even} {vdd*(16>count_odd)} {switch_even+count_edge} {vdd*(16>count_even)})
+vtf2 tf2 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(2<=count_odd)} {switch_even+tck/2} {vdd*(2<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(2<=count_even)})
+vtbf2 tbf2 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(2>count_odd)} {switch_even+tck/2} {vdd*(2>count_odd)} {switch_even+tck/2+count_edge} {vdd*(2>count_even)})
+vtf3 tf3 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(3<=count_odd)} {switch_even+tck/2} {vdd*(3<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(3<=count_even)})
+vtbf3 tbf3 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(3>count_odd)} {switch_even+tck/2} {vdd*(3>count_odd)} {switch_even+tck/2+count_edge} {vdd*(3>count_even)})
+vtf4 tf4 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(4<=count_odd)} {switch_even+tck/2} {vdd*(4<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(4<=count_even)})
+vtbf4 tbf4 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(4>count_odd)} {switch_even+tck/2} {vdd*(4>count_odd)} {switch_even+tck/2+count_edge} {vdd*(4>count_even)})
+vtf5 tf5 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(5<=count_odd)} {switch_even+tck/2} {vdd*(5<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(5<=count_even)})
+vtbf5 tbf5 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(5>count_odd)} {switch_even+tck/2} {vdd*(5>count_odd)} {switch_even+tck/2+count_edge} {vdd*(5>count_even)})
+vtf6 tf6 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(6<=count_odd)} {switch_even+tck/2} {vdd*(6<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(6<=count_even)})
+vtbf6 tbf6 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(6>count_odd)} {switch_even+tck/2} {vdd*(6>count_odd)} {switch_even+tck/2+count_edge} {vdd*(6>count_even)})
+vtf7 tf7 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(7<=count_odd)} {switch_even+tck/2} {vdd*(7<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(7<=count_even)})
+vtbf7 tbf7 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(7>count_odd)} {switch_even+tck/2} {vdd*(7>count_odd)} {switch_even+tck/2+count_edge} {vdd*(7>count_even)})
+vtf8 tf8 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(8<=count_odd)} {switch_even+tck/2} {vdd*(8<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(8<=count_even)})
+vtbf8 tbf8 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(8>count_odd)} {switch_even+tck/2} {vdd*(8>count_odd)} {switch_even+tck/2+count_edge} {vdd*(8>count_even)})
+vtf9 tf9 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(9<=count_odd)} {switch_even+tck/2} {vdd*(9<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(9<=count_even)})
+vtbf9 tbf9 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(9>count_odd)} {switch_even+tck/2} {vdd*(9>count_odd)} {switch_even+tck/2+count_edge} {vdd*(9>count_even)})
+vtf10 tf10 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(10<=count_odd)} {switch_even+tck/2} {vdd*(10<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(10<=count_even)})
+vtbf10 tbf10 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(10>count_odd)} {switch_even+tck/2} {vdd*(10>count_odd)} {switch_even+tck/2+count_edge} {vdd*(10>count_even)})
+vtf11 tf11 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(11<=count_odd)} {switch_even+tck/2} {vdd*(11<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(11<=count_even)})
+vtbf11 tbf11 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(11>count_odd)} {switch_even+tck/2} {vdd*(11>count_odd)} {switch_even+tck/2+count_edge} {vdd*(11>count_even)})
+vtf12 tf12 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(12<=count_odd)} {switch_even+tck/2} {vdd*(12<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(12<=count_even)})
+vtbf12 tbf12 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(12>count_odd)} {switch_even+tck/2} {vdd*(12>count_odd)} {switch_even+tck/2+count_edge} {vdd*(12>count_even)})
+vtf13 tf13 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(13<=count_odd)} {switch_even+tck/2} {vdd*(13<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(13<=count_even)})
+vtbf13 tbf13 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(13>count_odd)} {switch_even+tck/2} {vdd*(13>count_odd)} {switch_even+tck/2+count_edge} {vdd*(13>count_even)})
+vtf14 tf14 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(14<=count_odd)} {switch_even+tck/2} {vdd*(14<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(14<=count_even)})
+vtbf14 tbf14 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(14>count_odd)} {switch_even+tck/2} {vdd*(14>count_odd)} {switch_even+tck/2+count_edge} {vdd*(14>count_even)})
+vtf15 tf15 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(15<=count_odd)} {switch_even+tck/2} {vdd*(15<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(15<=count_even)})
+vtbf15 tbf15 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(15>count_odd)} {switch_even+tck/2} {vdd*(15>count_odd)} {switch_even+tck/2+count_edge} {vdd*(15>count_even)})
+vtf16 tf16 0 pwl(0 {vdd} {switch_odd+tck/2} {vdd} {switch_odd+tck/2+count_edge} {vdd*(16<=count_odd)} {switch_even+tck/2} {vdd*(16<=count_odd)} {switch_even+tck/2+count_edge} {vdd*(16<=count_even)})
+vtbf16 tbf16 0 pwl(0 0 {switch_odd+tck/2} 0 {switch_odd+tck/2+count_edge} {vdd*(16>count_odd)} {switch_even+tck/2} {vdd*(16>count_odd)} {switch_even+tck/2+count_edge} {vdd*(16>count_even)})
 
 * FINE CODE
 * The measured run steps the code from 0 to 16 at SWITCH16 and from 16 to 31 at SWITCH31. The
@@ -193,7 +223,7 @@ sset vreg vreg_set set_on 0 preset_switch
 xvregdc vddl vreg_dc 0 vreg
 rlines_dc vreg_dc 0 1g
 
-.tran 2p 52.5n 0 10p
+.tran 2p 52n 0 10p
 
 .control
 save v(vreg) v(vpwr) v(dllclkt) v(a0r) v(a0f) v(iclk) v(iclkb) v(q) v(fout) v(outt) i(vlines) v(vreg_dc)
@@ -212,6 +242,13 @@ if a0f_first < 0 | load_to > 8e-9
 end
 meas tran lines_current avg i(vlines) from=$&load_from to=$&load_to
 meas tran lines_level avg v(vreg) from=$&load_from to=$&load_to
+let half_clock = v(vpwr)[0] / 2
+let iclk_fall = -1
+meas tran iclk_fall when v(iclk)=$&half_clock fall=1 td=$&load_from
+if iclk_fall < 0
+  echo "line: ICLK did not fall within 8 ns"
+  quit
+end
 let load = lines_level / lines_current
 set release = "$&load_from"
 
@@ -241,18 +278,21 @@ end
 
 * SEGMENTS
 * One measured run takes count 16 at codes 0, 16 and 31, and then the odd and the even count at code 31,
-* where FINE loses most at ss_hot. Each switch comes a quarter cycle after a rise of this
-* run's DLLCLKT, where no DLLCLKT edge of the codes either side and no SUM output edge (on which the
-* fine latches open and close) lies within 80 ps at tt, ss_hot or ff_cold. Code 0 is timed from 3.5
-* cycles after its first rise, as in a run of its own, so its fifth timed rise comes about eight cycles
-* after this run's first one. Its start-up can lose a cycle against this run (three of the 20 mismatch
-* samples at tt did), so its segment ends 9.25 cycles after this run's first rise. Codes 16 and 31 are
-* timed from two cycles after their switch, because every edge from the second one on is settled at tt.
-* At ss_hot the lines' duty still drifts and a code creeps for several cycles after a step, so codes 16
-* and 31 read 0.07 and 0.42 % lower there than in runs of their own (doc/failures.md). The counts are
-* timed from three cycles after their switch, one more than the codes, for the lines to settle at the
-* new count. A segment whose fifth timed rise falls after the next switch or after
-* the end of the run prints no figures.
+* where FINE loses most at ss_hot. Each code switch comes a quarter cycle after a rise of this run's
+* DLLCLKT, where no DLLCLKT edge of the codes either side and no SUM output edge (on which the fine
+* latches open and close) lies within 80 ps at tt, ss_hot or ff_cold. Code 0 is timed from 3.5 cycles
+* after its first rise, as in a run of its own, so its fifth timed rise comes about eight cycles after
+* this run's first one. Its start-up can lose a cycle against this run (three of the 20 mismatch samples
+* at tt did), so its segment ends 9.25 cycles after this run's first rise. The other segments are timed
+* from two cycles after their switch, because every edge from the second one on is settled at tt. At
+* ss_hot the lines' duty still drifts and a code creeps for several cycles after a step, so codes 16 and
+* 31 read 0.07 and 0.42 % lower there than in runs of their own (doc/failures.md). A segment whose fifth
+* timed rise falls after the next switch or after the end of the run prints no figures.
+*
+* A count loads as the architecture orders it, LINE_R on an ICLK fall and LINE_F on the next ICLK rise,
+* so both lines take it at the same phase of their own clock. Loaded together, the lines start the new
+* count from opposite states, and in one of them the node above the new entry took about six cycles to
+* reach its pinned level, which moved the handed-on duty by up to 0.8 % meanwhile (tt, count 16 to 9).
 let half_out = v(vpwr)[0] / 2
 let pre_first = -1
 meas tran pre_first when v(dllclkt)=$&half_out rise=1
@@ -261,12 +301,12 @@ if pre_first < 0
   quit
 end
 set settle_cycles = 2
-set count_cycles = 3
 let switch16 = pre_first + 9.25 * 1.25e-9
 let switch31 = switch16 + ($settle_cycles + 5) * 1.25e-9
 let switch_odd = switch31 + ($settle_cycles + 5) * 1.25e-9
-let switch_even = switch_odd + ($count_cycles + 5) * 1.25e-9
-let run_stop = switch_even + ($count_cycles + 5.25) * 1.25e-9
+let switch_odd = iclk_fall + ceil((switch_odd - iclk_fall) / 1.25e-9) * 1.25e-9
+let switch_even = switch_odd + ($settle_cycles + 5) * 1.25e-9
+let run_stop = switch_even + ($settle_cycles + 5.25) * 1.25e-9
 set switch16 = "$&switch16"
 set switch31 = "$&switch31"
 set switch_odd = "$&switch_odd"
@@ -303,8 +343,8 @@ meas tran first when v(dllclkt)=$&half rise=1
 let settle0 = first + 3.5 * 1.25e-9
 let settle16 = $switch16 + $settle_cycles * 1.25e-9
 let settle31 = $switch31 + $settle_cycles * 1.25e-9
-let settleodd = $switch_odd + $count_cycles * 1.25e-9
-let settleeven = $switch_even + $count_cycles * 1.25e-9
+let settleodd = $switch_odd + $settle_cycles * 1.25e-9
+let settleeven = $switch_even + $settle_cycles * 1.25e-9
 let bound0 = $switch16
 let bound16 = $switch31
 let bound31 = $switch_odd
