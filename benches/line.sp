@@ -223,7 +223,7 @@ sset vreg vreg_set set_on 0 preset_switch
 xvregdc vddl vreg_dc 0 vreg
 rlines_dc vreg_dc 0 1g
 
-.tran 2p 52n 0 10p
+.tran 2p 57n 0 10p
 
 .control
 save v(vreg) v(vpwr) v(dllclkt) v(a0r) v(a0f) v(iclk) v(iclkb) v(q) v(fout) v(outt) i(vlines) v(vreg_dc)
@@ -292,7 +292,10 @@ end
 * A count loads as the architecture orders it, LINE_R on an ICLK fall and LINE_F on the next ICLK rise,
 * so both lines take it at the same phase of their own clock. Loaded together, the lines start the new
 * count from opposite states, and in one of them the node above the new entry took about six cycles to
-* reach its pinned level, which moved the handed-on duty by up to 0.8 % meanwhile (tt, count 16 to 9).
+* reach its held level, which moved the handed-on duty by up to 0.8 % meanwhile (tt, count 16 to 9).
+* The counts are timed from four cycles after their switch. DLLCLKT moves up to seven units earlier at
+* the switch, and the lines' duty settles within three cycles of it, while VREG climbs toward the
+* smaller load's level for the rest of the segment (tt, count 16 to 9, 0.3 % in the lines).
 let half_out = v(vpwr)[0] / 2
 let pre_first = -1
 meas tran pre_first when v(dllclkt)=$&half_out rise=1
@@ -301,12 +304,13 @@ if pre_first < 0
   quit
 end
 set settle_cycles = 2
+set count_cycles = 4
 let switch16 = pre_first + 9.25 * 1.25e-9
 let switch31 = switch16 + ($settle_cycles + 5) * 1.25e-9
 let switch_odd = switch31 + ($settle_cycles + 5) * 1.25e-9
 let switch_odd = iclk_fall + ceil((switch_odd - iclk_fall) / 1.25e-9) * 1.25e-9
-let switch_even = switch_odd + ($settle_cycles + 5) * 1.25e-9
-let run_stop = switch_even + ($settle_cycles + 5.25) * 1.25e-9
+let switch_even = switch_odd + ($count_cycles + 5) * 1.25e-9
+let run_stop = switch_even + ($count_cycles + 5.25) * 1.25e-9
 set switch16 = "$&switch16"
 set switch31 = "$&switch31"
 set switch_odd = "$&switch_odd"
@@ -343,8 +347,8 @@ meas tran first when v(dllclkt)=$&half rise=1
 let settle0 = first + 3.5 * 1.25e-9
 let settle16 = $switch16 + $settle_cycles * 1.25e-9
 let settle31 = $switch31 + $settle_cycles * 1.25e-9
-let settleodd = $switch_odd + $settle_cycles * 1.25e-9
-let settleeven = $switch_even + $settle_cycles * 1.25e-9
+let settleodd = $switch_odd + $count_cycles * 1.25e-9
+let settleeven = $switch_even + $count_cycles * 1.25e-9
 let bound0 = $switch16
 let bound16 = $switch31
 let bound31 = $switch_odd
