@@ -205,6 +205,47 @@ schematic unless marked as model figures.
   those devices. They hold about two thirds of each line node's capacitance (estimate), so the lines'
   current would grow about 2.6 times, from 1.10 mA for both lines at count 16 (tt, study deck), far
   beyond the 0.76 mW left under the power row. No device was resized.
+- **Duty split by the count's parity** (R28). The node above the entry floated in hold and kept the
+  level that the operating point or the line's history had left there. Through the entry unit's
+  forward data devices that level sets the load on the entry node, which the clock reaches through
+  three pass stages, so the entry edge moved with it. The rise line starts with ICLK low and the fall
+  line with ICLKB high, so the two lines held opposite levels there and handed on 51.41 % at count 9
+  and 47.63 % at count 10. With both lines' node above the entry tied to ground through 10 kohm they
+  gave 50.06 and 49.94 %, and other starting levels on the floating nodes moved count 9 from 51.41 to
+  50.11 %. The split therefore came from the lines' state, not from the entry polarity. The entry unit
+  now holds that node at its idle level (even units low, odd units high), and count 9 reads 50.08 %
+  from either start. All figures from a study deck of both lines, their receivers and clock buffers and
+  SUM on an ideal 1.639 V VREG (tt, schematic, cells of 503170e and of c847bd0).
+- **The first holding pair slowed the backward unit by 3.9 %** (lineunit, tt, b2aa718). In hold a
+  disabled forward inverter still passes part of each AR edge onto fwd_n or fwd_p before AL switches,
+  so every capacitance on those nodes loads the backward run. The first pair had its TL device next
+  to the node, which is on in every unit below the entry, and every unit carried both pairs. The
+  backward unit went from 115.50 to 119.95 ps and the mismatch from -0.22 to -3.60 %. The device next
+  to the node is now the one gated by TRB or TR, which is off below the entry, each unit carries only
+  the pair it uses, and the entry's pn device is 0.6 um in place of 0.7 um (114.96 and 115.00 ps,
+  -0.04 %, c847bd0).
+- **A count loaded into both lines at once settled slowly** (line bench, tt, c3996ea). After the
+  switch from count 16 to 9 DLLCLKT read 49.64 % in the first timed cycle and 48.56 % in the fourth.
+  The lines start the new count from opposite states, and in the fall line the node above the new
+  entry started at the wrong level and took about six cycles to reach it through the minimum holding
+  pair (study deck: 49.24 % in the first cycle, 50.06 % after seven). The bench now loads LINE_F half
+  a period after LINE_R, the order that the architecture gives the capture, and the study deck then
+  reads 50.08 to 50.13 % from the first cycle. In the whole bench the lines still settle over about three
+  cycles and then follow VREG, which climbs 6 mV toward the smaller load's level within the segment.
+  The capture still loads both lines at once (R10, `handoff` in `signoff/pending`).
+- **Late first A0F rise in the lineunit bench at ss_hot** (c847bd0). With the holding pairs the fall
+  line's first A0F rise came at 6.88 ns, so the two metered cycles after it ended 0.5 ps past the
+  10 ns current run and the bench stopped. The current run now lasts 11.25 ns. The rise came at
+  5.78 ns before, so the held line passed its first edge a cycle later (next entry).
+- **Held line at count 31 closer to losing the clock at ss_hot (open).** With the holding pairs the
+  narrowest A0 pulse at count 31 fell from 92.5 to 84.1 % of the half period (A0 high 724.6 against
+  673.4 ps) and the fall line passed its first edge to A0F a cycle later (lineunit, ss_hot, f979606
+  against 503170e). The entry unit's holding pair turns on one data device of the forward inverter, so
+  the entry node carries its channel on one of its edges, and the held line amplifies the duty error at
+  its input (above). A wider falling-edge device n2 in odd units (1.0 in place of 0.85 um) lost the
+  clock at ss_hot altogether, and pn back at 0.7 um delayed the first edge by four cycles
+  (doc/attempts/duty_5.md, duty_6.md). Neither was taken in, and the margin at full count is not
+  restored.
 
 ## Phase detector
 
