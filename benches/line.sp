@@ -283,7 +283,7 @@ end
 * latches open and close) lies within 80 ps at tt, ss_hot or ff_cold. Code 0 is timed from 3.5 cycles
 * after its first rise, as in a run of its own, so its fifth timed rise comes about eight cycles after
 * this run's first one. Its start-up can lose a cycle against this run (three of the 20 mismatch samples
-* at tt did), so its segment ends 9.25 cycles after this run's first rise. The other segments are timed
+* at tt did), so its segment ends 9.25 cycles after this run's first rise. Codes 16 and 31 are timed
 * from two cycles after their switch, because every edge from the second one on is settled at tt. At
 * ss_hot the lines' duty still drifts and a code creeps for several cycles after a step, so codes 16 and
 * 31 read 0.07 and 0.42 % lower there than in runs of their own (doc/failures.md). A segment whose fifth
