@@ -37,3 +37,11 @@ the loss of the clock at full count. At ss_hot the count segments also still dri
 2.34): count 3 reads 48.92 % in its first timed cycle and 46.59 % in its fourth, and count 2 falls from
 46.44 to 46.15 %, while the lines hand on 49.94 and 50.08 % there. The loss lies in SUM and FINE at code
 31 (fine_settling).
+
+The loop bench at tt on 53efd81 (the same cells, `signoff sim signoff/dll.toml loop --corner tt
+--samples 0`, schematic) locks at count 9 and code 25 as before. Its blocks stage gives unit_ps 105.79
+against 106.4 in the CI run of 7531810. Coarse lock took 4 cycles (5.08 from the MUX switch), lock 27
+cycles (20 before), and the static error is +12.9 ps in the 40-cycle run and -1.6 ps in the TRACK run
+(+8.8 and -8.7 before). DLLCLKT's duty over the last ten cycles, taken from the bench's waveform files
+and not from a row, is 48.85 % in the 40-cycle run and 48.80 % in the TRACK run, where the CI run of
+7531810 gave 48.7 and 50.1 % at the same count and code, so the history no longer shows.
