@@ -45,3 +45,8 @@ cycles (20 before), and the static error is +12.9 ps in the 40-cycle run and -1.
 (+8.8 and -8.7 before). DLLCLKT's duty over the last ten cycles, taken from the bench's waveform files
 and not from a row, is 48.85 % in the 40-cycle run and 48.80 % in the TRACK run, where the CI run of
 7531810 gave 48.7 and 50.1 % at the same count and code, so the history no longer shows.
+
+The capture bench at tt and 800 MHz (`signoff sim signoff/dll.toml capture --corner tt --samples 0`,
+schematic) fires all six acquisitions, with the count error from -0.03 to +0.77 units against +0.04 to
++0.83 on 503170e. Its 533 MHz half had not finished when this note was written, and the capture bench
+was not run at ss_hot or ff_cold.
