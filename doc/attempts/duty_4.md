@@ -48,5 +48,5 @@ and not from a row, is 48.85 % in the 40-cycle run and 48.80 % in the TRACK run,
 
 The capture bench at tt and 800 MHz (`signoff sim signoff/dll.toml capture --corner tt --samples 0`,
 schematic) fires all six acquisitions, with the count error from -0.03 to +0.77 units against +0.04 to
-+0.83 on 503170e. Its 533 MHz half had not finished when this note was written, and the capture bench
-was not run at ss_hot or ff_cold.
++0.83 on 503170e. At 533 MHz the error runs from -0.66 to +1.05 units against -0.60 to +1.11. The
+capture bench was not run at ss_hot or ff_cold.
