@@ -142,8 +142,8 @@ Second review
      - A noiseless transistor run starting in TRACK at settled codes, at least three ticks long,
        takes deterministic jitter and static error over both dither codes.
      - The loop bench runs the TRACK deck beside the 40-cycle deck and prints its error and
-       jitter under ``static_error_ps`` and ``det_jitter_pp_ps``, with the own row
-       ``track_dither_codes`` (at least two codes). Not yet run to completion at any corner.
+       jitter under ``static_error_ps`` and ``det_jitter_pp_ps``, taken from its first reversal on,
+       with the own row ``track_dither`` (at least two reversals, R31) at three corners.
 
 Review of the first transistor loop
 -----------------------------------
@@ -514,17 +514,26 @@ below lie in operation after it, at start-up, in the records and in the run time
        after that rise, raw, in ten places of ``dll_ctrl``: one tick can see two values of one
        decision or a metastable one.
      - Serious
-     - None yet. One retiming element on transistors, clocked from a CK-derived edge where the
-       decision has settled at every corner and both frequencies, read alone by the logic.
-     - Not covered: ``det_retiming`` in ``signoff/pending`` (own rows ``early_setup`` and
-       ``early_hold`` in the det bench).
+     - A static master-slave flop in ``det`` takes each decision at the ICLK rise one cycle after
+       its REF rise and alone drives EARLY; the dummy detector carries a copy on ICLKB
+       (``doc/detector.md``). The model and the logic bench carry the extra cycle. At k = 2 the read
+       tick after an acquisition then sees the MUX edges' decision, so every part now takes its first
+       SAR step a tick after the read, which costs 8 cycles of lock (35 cycles at tt on a015eff).
+     - Det bench: setup and hold margins of the flop against its own need, FB-first and REF-first at
+       ±1 and ±5 ps at 800 and 533 MHz and at 0.1 ps from the flip point, as own rows
+       ``early_setup`` and ``early_hold`` (worst 219 ps setup at ss_hot and 187 ps hold at ff_cold on
+       714c011, schematic). The loop bench's lock rows at three corners cover the later SAR step.
    * - R25
      - A count step in TRACK sends one DLLCLKT edge out with the new code and the old count at every
        corner, loses an edge at ss_hot (1507 ps step) and settles 77 ps off while LOCK stays high.
      - Serious
-     - None yet: per-line count registers, LINE_R loaded on an ICLK fall, LINE_F on the next ICLK
-       rise, FINE on its first output fall after LINE_R's load.
-     - Not covered: ``handoff`` in ``signoff/pending``.
+     - Not fixed in the product. At k = 2 one to three rising edges are in flight in LINE_R, so
+       FINE's first output fall after LINE_R's load still precedes an old-count edge, and the take
+       must follow the last old-count edge instead. Count registers with edge pointers that find that
+       edge were built and not taken in (``doc/attempts/handoff_1.md``): the count-up handoff is clean
+       at tt, the count-down one takes its code late, and ss_hot at 800 MHz loses an edge.
+     - Not covered: ``handoff`` in ``signoff/pending`` (rows ``handoff_edges`` and ``handoff_step``
+       come with the count registers).
    * - R26
      - Start-up and the wake from standby were never run on the real regulator, whose idle level is
        48 to 110 mV above the operating one and settles in about 200 ns, while SAR and CALIBRATE
@@ -543,9 +552,15 @@ below lie in operation after it, at start-up, in the records and in the run time
        (43.1 to 44.9 % in the ss_hot TRACK deck at count 2), where the line bench measures count 16
        alone.
      - Serious
-     - None yet.
-     - Not covered: ``duty_by_count`` in ``signoff/pending``; ``duty`` and ``duty_mismatch`` rows
-       (not met).
+     - The entry polarity was not the cause. The node above the entry floated in hold and kept the
+       level that the line's history left, which set the entry node's load, and the two lines held
+       opposite levels there. The entry unit now holds it at its idle level (even units low, odd units
+       high), and at tt the lines hand on 50.13, 50.25 and 50.43 % at counts 9, 10 and 16, against
+       51.65, 48.01 and 48.15 % before (line bench on f979606, schematic).
+     - Line bench at count 16 and at the odd and even counts beside each corner's 800 MHz lock
+       (``duty`` and ``duty_mismatch`` rows, worst 48.27, 46.25 and 48.63 % on f979606); the loop's
+       own ``loop_duty`` row over the locked cycles of both decks at three corners. ``duty_mismatch``
+       was not rerun on the new cells outside CI.
    * - R29
      - The loop drew 9.48 mW at tt at count 9, which left the routed logic 0.52 mW of the 10 mW goal.
        The clock buffers drew 1.11 mW against 0.2 and the replica 1.28 against 0.9.
@@ -583,8 +598,13 @@ below lie in operation after it, at start-up, in the records and in the run time
      - The TRACK deck at tt climbs codes 22 to 25 in its four ticks with no reversal, so its jitter and
        code count measure the approach; ss_hot and ff_cold start a count below their settled one.
      - Moderate
-     - None yet.
-     - Not covered: ``track_reversals`` in ``signoff/pending``.
+     - The TRACK deck starts at the count nearest the need, with odd counts predicted from a count-5
+       open loop (an odd count enters on the falling edge), and runs 44 cycles. Count and code are read
+       as one position, so a count step at a rail is a move, and its jitter and static error are taken
+       from the first reversal on. It reversed 3, 4 and 3 times at tt, ss_hot and ff_cold (loop bench
+       on b8a2682, schematic).
+     - ``track_dither`` row (at least two reversals) at three corners; ``positions`` and
+       ``reversals`` cases in ``tests/test_measure.tcl``.
 
 Review of the power cuts
 ------------------------
