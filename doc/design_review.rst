@@ -667,3 +667,101 @@ loads in the comments; the clkbuf defaults, which rebuild the old netlist exactl
 launch (FBB 22 ps earlier, the launch 1 ps, count 9 as before); replica_ns 0.991 ns at ss_hot. Not
 checked: the loop at ss_hot and ff_cold, the slow_cold, fast_hot_low and tt_cap_low crossings, mismatch
 runs and 533 MHz.
+
+Review of the retiming and the handoff proposal
+-----------------------------------------------
+
+The detector's retiming flop, the first SAR step a tick after the read, and the count registers of
+``doc/attempts/handoff_1.md`` (not merged) were read against the specification and the plan by a
+reader new to them. It ran one det bench at the slow_cold crossing (ss, -40 C, 1.71 V, on cec81af,
+schematic) while CI held the other cores, and worked the rest from the netlists, the RTL, the records
+and hand estimates, marked as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At slow_cold and 800 MHz a decision 0.1 ps from the flip point reaches the retiming flop 378.7 ps
+       before its ICLK rise, against a setup need of 386.5 ps: margin -7.8 ps against the 100 ps row
+       (219 ps at ss_hot). The decision slows by about 170 ps a decade of skew below 1 ps.
+     - Serious
+     - None yet: a faster master stage at cold, or a clock for the flop delayed by about 100 ps
+       within the 187 ps hold margin at ff_cold.
+     - Not covered: ``retiming_crossings`` in ``signoff/pending``; the det bench at the crossings
+       (``make crossings``).
+   * - F2
+     - EARLY changes 252 ps (ss_hot) and 125 ps (ff_cold) after the ICLK rise that LCLK follows by
+       about 530 ps at ss_hot and an unmeasured delay at ff_cold, and ``dll_ctrl`` feeds it into
+       several cones. Decisions that differ between two REF rises within a tick (noise at lock, or the
+       specification's 20 MHz ripple) can reach some flops old and others new if that slack closes.
+     - Serious
+     - None yet: enable the retiming flop once a tick, about four cycles before LCLK, or constrain
+       ``early`` in the flow with the measured ICLK-to-LCLK and ICLK-to-EARLY delays at every corner.
+     - Not covered: ``early_to_lclk`` in ``signoff/pending`` (needs ``logic_flow``).
+   * - F3
+     - With the first SAR step a tick later the last SAR decision acts at the end of the 40-cycle
+       run; at tt lock came on cycle 35 against 36, and ss_hot and ff_cold had not been run.
+     - Serious
+     - Run the loop at three corners.
+     - ``lock_corners`` and ``coarse_lock`` in the CI run at three corners.
+   * - F4
+     - The plan's order (FINE on its first output fall after LINE_R's load) lets the last old-count
+       rise leave with the new code at k = 2 (R25). The proposed take waits for a mark opened on the
+       ICLK fall, so when the last old-count edge has already left A0R (count 2 or less at tt and
+       ff_cold, 3 or less at ss_hot, by hand) the first new-count edge leaves with the old code, about
+       +101, +137 and +77 ps on a count-up. That covers every TRACK count step at ss_hot and ff_cold.
+     - Serious
+     - Not built: a take path that does not wait for the fall when the line is short, and handoff
+       cases from counts 0, 2 and 3 at ss_hot and 800 MHz.
+     - Not covered: ``handoff`` in ``signoff/pending``.
+   * - F5
+     - The proposed edge pointers are dynamic TSPC flops, cleared only in an acquisition, and PD stops
+       ICLK and ICLKB where it finds them, so a standby can leave the write and read pointers one edge
+       apart. A calibrated part wakes straight into TRACK, and its next count step takes the code one
+       to three edges off (about ±t_u each).
+     - Serious
+     - Not built: pointers realigned at every wake, or static, with a standby-then-handoff run.
+     - Not covered: ``handoff`` in ``signoff/pending``.
+   * - F6
+     - In the proposal's count-down handoff at tt the code reached FINE 1.71 ns after LINE_R's load,
+       0.5 ns later than a take at the last old-count A0R rise, so the delay lies in the take or mark
+       path rather than in a pointer slip.
+     - Moderate
+     - Not built: print the mark, pointer and take times in the handoff bench.
+     - Not covered: ``handoff`` in ``signoff/pending``.
+   * - F7
+     - The proposal's mark opens on ICLK while the write pointer moves on ICLKB, so for about two gate
+       delays the mark passes the old pointer value, and a take can fire one edge early when the line
+       delay is near 1.5 tCK.
+     - Low
+     - Not built: open the mark after the pointer has moved.
+     - Not covered: ``handoff`` in ``signoff/pending``.
+   * - F8
+     - The logic bench's only calibrated k = 2 case checks LOCK within 60 ticks, so a return to the
+       first SAR step on the read tick would pass it.
+     - Low
+     - Not built: a calibrated k = 2 case that checks the first SAR result and lock within 40 cycles.
+     - Not covered: ``logic_cases_retiming`` in ``signoff/pending``; the loop bench at tt catches it
+       (lock 999 with the step on the read tick, ``doc/failures.md``).
+   * - F9
+     - ``doc/acquisition.md`` still said the read tick took the first SAR decision. ``doc/detector.md``
+       assumes FB leads by the same amount on successive cycles, which fails at the step from MUX
+       edges to held edges and at the probes' 4-count steps, where the flop may go metastable on a
+       tick whose EARLY the logic ignores. No metastability rate is budgeted.
+     - Low
+     - The acquisition note is corrected. The detector note and a metastability budget are not.
+     - Not covered: ``retiming_crossings`` in ``signoff/pending``.
+
+Cases worked through with no fault (by hand unless noted): the pointers at k = 1 and 2 and both
+frequencies hold at most two edges in flight, so the 2-bit counters cannot wrap; count 31, reachable
+at 533 MHz only; HOLD and SUMHOLD clear both pointers in an acquisition and a re-acquisition; the
+count-down entry switch; the load request against the latch window; equal loads of the new cells on
+ICLK and ICLKB and on A0R and A0F; TRACK's stability with the added cycle of latency; the model's fixed
+latency. Not checked: the loop, line, handoff, standby and power benches with the count registers, the
+det bench at fast_hot_low, ICLK to LCLK at ff_cold, and the logic's timing, as no flow exists.

@@ -92,8 +92,8 @@ VREG. The rising edge is carried mostly by the p device, which matches.
 
 LCLK rises with a FWD fall, first on the ninth CLK rise after reset release and every 8 cycles after
 that. A request raised at tick T is sampled on the CLK fall at T + 1.5 (the first with FWD high), so
-R_c is T + 5 and the next tick, where the logic reads the count and takes its first SAR decision,
-comes 3 cycles after R_c. From reset with ACQREQ already high the same spacing holds. Counting the CLK rise
+R_c is T + 5 and the next tick, where the logic reads the count, comes 3 cycles after R_c. The first
+SAR decision comes a tick later. From reset with ACQREQ already high the same spacing holds. Counting the CLK rise
 that releases the divider as the first, q1 takes the fall after the second, R_c is the sixth and the
 first tick the ninth.
 
@@ -102,7 +102,8 @@ flop passes a decision on at the ICLK rise after the REF rise that made it, and 
 R_c + 3 by the ICLK to LCLK delay of about 530 ps at ss and 100 C (div bench deck at `.lib ss`,
 schematic). The read tick therefore sees the decision made at R_c + 2: the first held edge's at k = 1,
 and the MUX edges' at k = 2, where the held edge's decision reaches EARLY one cycle after the tick. The
-tick cannot move later in the 40-cycle run, because the fourth SAR decision already falls on cycle 32.
+logic therefore ignores EARLY on the read tick and takes its first SAR step on the next one, so the
+fourth SAR decision falls on cycle 40 of the loop bench's run.
 
 ## Choosing k
 
