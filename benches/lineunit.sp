@@ -185,16 +185,14 @@ reset
 * LINE CURRENT
 * One short run from the switch's default level. Over two cycles after the fall line's first output
 * edge every unit of both lines switches, and the lines draw C V f, so the load is taken as a resistance.
-* At ss_hot the fall line's first A0F rise comes at 6.88 ns with the holding pairs, so the run lasts
-* 11.25 ns.
-tran 2p 11.25n 0 10p
+tran 2p 10n 0 10p
 let half_line = v(vreg)[0] / 2
 let a0f_first = -1
 meas tran a0f_first when v(a0f)=$&half_line rise=1
 let load_from = a0f_first + 0.5 * 1.25e-9
 let load_to = load_from + 2 * 1.25e-9
-if a0f_first < 0 | load_to > 11.25e-9
-  echo "lineunit: the lines were not running within 11.25 ns"
+if a0f_first < 0 | load_to > 10e-9
+  echo "lineunit: the lines were not running within 10 ns"
   quit
 end
 meas tran lines_current avg i(vlines) from=$&load_from to=$&load_to

@@ -78,23 +78,22 @@ xwireo3 clko3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * UNITS
 * The entry passes its clock without inversion: odd units take INB and even units IN, so A0 rises
-* for every IN rise whatever the count. An even entry unit holds the node above it low and an odd one
-* holds it high (cells/unit.sp).
+* for every IN rise whatever the count.
 xunit0 A0 A1 FE FEB T0 TB0 T1 TB1 clke0 S0 VREG VSS unit
-xunit1 A1 A2 FE FEB T1 TB1 T2 TB2 clko0 S1 VREG VSS unit_odd
+xunit1 A1 A2 FE FEB T1 TB1 T2 TB2 clko0 S1 VREG VSS unit
 xunit2 A2 A3 FE FEB T2 TB2 T3 TB3 clke0 S2 VREG VSS unit
-xunit3 A3 A4 FE FEB T3 TB3 T4 TB4 clko0 S3 VREG VSS unit_odd
+xunit3 A3 A4 FE FEB T3 TB3 T4 TB4 clko0 S3 VREG VSS unit
 xunit4 A4 A5 FE FEB T4 TB4 T5 TB5 clke1 S4 VREG VSS unit
-xunit5 A5 A6 FE FEB T5 TB5 T6 TB6 clko1 S5 VREG VSS unit_odd
+xunit5 A5 A6 FE FEB T5 TB5 T6 TB6 clko1 S5 VREG VSS unit
 xunit6 A6 A7 FE FEB T6 TB6 T7 TB7 clke1 S6 VREG VSS unit
-xunit7 A7 A8 FE FEB T7 TB7 T8 TB8 clko1 S7 VREG VSS unit_odd
+xunit7 A7 A8 FE FEB T7 TB7 T8 TB8 clko1 S7 VREG VSS unit
 xunit8 A8 A9 FE FEB T8 TB8 T9 TB9 clke2 S8 VREG VSS unit
-xunit9 A9 A10 FE FEB T9 TB9 T10 TB10 clko2 S9 VREG VSS unit_odd
+xunit9 A9 A10 FE FEB T9 TB9 T10 TB10 clko2 S9 VREG VSS unit
 xunit10 A10 A11 FE FEB T10 TB10 T11 TB11 clke2 S10 VREG VSS unit
-xunit11 A11 A12 FE FEB T11 TB11 T12 TB12 clko2 S11 VREG VSS unit_odd
+xunit11 A11 A12 FE FEB T11 TB11 T12 TB12 clko2 S11 VREG VSS unit
 xunit12 A12 A13 FE FEB T12 TB12 T13 TB13 clke3 S12 VREG VSS unit
-xunit13 A13 A14 FE FEB T13 TB13 T14 TB14 clko3 S13 VREG VSS unit_odd
+xunit13 A13 A14 FE FEB T13 TB13 T14 TB14 clko3 S13 VREG VSS unit
 xunit14 A14 A15 FE FEB T14 TB14 T15 TB15 clke3 S14 VREG VSS unit
-xunit15 A15 A16 FE FEB T15 TB15 T16 TB16 clko3 S15 VREG VSS unit_odd
+xunit15 A15 A16 FE FEB T15 TB15 T16 TB16 clko3 S15 VREG VSS unit
 
 .ends line16

@@ -27,24 +27,11 @@ xbwd_ne bwd_n TR VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015
 * The entry node swings to VDD, 0.2 V above the rail. The p drains on it are then forward biased by
 * 0.2 V, which draws no measurable current.
 xent_n1 AL TL ent_n VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.087 pd=1.78 ps=0.89 $ small, it loads the node in both modes
-xent_pn AL TLB ent_n VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ below p1, it gives back the hold load of the pin device's drain
+xent_pn AL TLB ent_n VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ same size as p1
 xent_n2 ent_n TRB IN VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.1233 as=0.2465 pd=1.14 ps=2.28 $ off the node, sets the falling entry edge
 xent_p1 AL TR ent_p VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.1015 pd=1.98 ps=0.99 $ small, it loads the node in both modes
 xent_np AL TRB ent_p VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ below n1, trimmed for forward and backward units within 1 % with the gated entry clocks
 xent_p2 ent_p TLB IN VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015 pd=3.79 ps=7.58 $ off the node, sets the rising entry edge
-
-* NODE ABOVE THE ENTRY
-* In hold the entry unit turns on the pull-down half of its forward inverter, so AR no longer floats.
-* A floating AR kept whatever level the line's history left there, and through the forward data
-* devices that level set the entry node's load. The rise and fall lines held different levels, which
-* split the handed-on duty by 3.7 % between odd and even counts (tt). This even unit pulls AR low each
-* time AL is high, and unit_odd pulls its AR high each time AL is low, so AR rests at its idle level and
-* the capture never reads it as passed.
-* In hold a disabled forward inverter still passes part of each AR rise onto fwd_n, which loads the
-* backward run. The device gated by TRB therefore sits next to fwd_n. It is off below the entry and adds
-* only its drain there.
-xpin_n1 fwd_n TRB pin_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 $ minimum, it only holds a node
-xpin_n2 pin_n TL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
 * SENSE
 xsense_n S AL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on the node
@@ -54,40 +41,3 @@ xsense_p S AL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xnode AL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ smallest plate, about 2.6 fF, stands for the node wiring (about 15 um of metal 1 and 2)
 
 .ends unit
-
-.subckt unit_odd AL AR FE FEB TL TLB TR TRB IN S VDD VSS
-* Odd units: unit with the pull-up pin in place of the pull-down
-
-* FORWARD AL TO AR
-xfwd_pe fwd_p FEB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xfwd_pd AR AL fwd_p VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xfwd_nd AR AL fwd_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfwd_ne fwd_n FE VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015 pd=3.79 ps=7.58
-
-* BACKWARD AR TO AL
-xbwd_pe bwd_p TRB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.29 ps=12.58
-xbwd_pd AL AR bwd_p VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xbwd_nd AL AR bwd_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbwd_ne bwd_n TR VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015 pd=3.79 ps=7.58
-
-* ENTRY IN TO AL
-xent_n1 AL TL ent_n VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.087 pd=1.78 ps=0.89
-xent_pn AL TLB ent_n VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xent_n2 ent_n TRB IN VSS sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.1233 as=0.2465 pd=1.14 ps=2.28
-xent_p1 AL TR ent_p VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.1015 pd=1.98 ps=0.99
-xent_np AL TRB ent_p VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xent_p2 ent_p TLB IN VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=0.5075 as=1.015 pd=3.79 ps=7.58
-
-* NODE ABOVE THE ENTRY
-* The pull-up half, gated by TR next to fwd_p (see unit)
-xpin_p1 fwd_p TR pin_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xpin_p2 pin_p TLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-
-* SENSE
-xsense_n S AL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsense_p S AL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* NODE LOAD
-xnode AL VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-
-.ends unit_odd

@@ -552,15 +552,16 @@ below lie in operation after it, at start-up, in the records and in the run time
        (43.1 to 44.9 % in the ss_hot TRACK deck at count 2), where the line bench measures count 16
        alone.
      - Serious
-     - The entry polarity was not the cause. The node above the entry floated in hold and kept the
-       level that the line's history left, which set the entry node's load, and the two lines held
-       opposite levels there. The entry unit now holds it at its idle level (even units low, odd units
-       high), and at tt the lines hand on 50.13, 50.25 and 50.43 % at counts 9, 10 and 16, against
-       51.65, 48.01 and 48.15 % before (line bench on f979606, schematic).
+     - Not fixed in the product. The entry polarity was not the cause: the node above the entry
+       floats in hold and keeps the level that the line's history left, which sets the entry node's
+       load, and the two lines hold opposite levels there. Holding it at its idle level in the entry
+       unit removed the split (50.13, 50.25 and 50.43 % at counts 9, 10 and 16 at tt, line bench on
+       f979606) and met the duty row at three corners, but with the retimed detector the tt
+       acquisition then read two counts high and the loop did not lock (CI run of cec81af), so the
+       holding pairs were taken out (``doc/failures.md``).
      - Line bench at count 16 and at the odd and even counts beside each corner's 800 MHz lock
-       (``duty`` and ``duty_mismatch`` rows, worst 48.27, 46.25 and 48.63 % on f979606); the loop's
-       own ``loop_duty`` row over the locked cycles of both decks at three corners. ``duty_mismatch``
-       was not rerun on the new cells outside CI.
+       (``duty`` and ``duty_mismatch`` rows, not met); the loop's own ``loop_duty`` row over the
+       locked cycles of both decks at three corners. Open: ``duty_by_count`` in ``signoff/pending``.
    * - R29
      - The loop drew 9.48 mW at tt at count 9, which left the routed logic 0.52 mW of the 10 mW goal.
        The clock buffers drew 1.11 mW against 0.2 and the replica 1.28 against 0.9.

@@ -212,16 +212,16 @@ schematic unless marked as model figures.
   line with ICLKB high, so the two lines held opposite levels there and handed on 51.41 % at count 9
   and 47.63 % at count 10. With both lines' node above the entry tied to ground through 10 kohm they
   gave 50.06 and 49.94 %, and other starting levels on the floating nodes moved count 9 from 51.41 to
-  50.11 %. The split therefore came from the lines' state, not from the entry polarity. The entry unit
-  now holds that node at its idle level (even units low, odd units high), and count 9 reads 50.08 %
-  from either start. All figures from a study deck of both lines, their receivers and clock buffers and
+  50.11 %. The split therefore came from the lines' state, not from the entry polarity. Holding that
+  node at its idle level in the entry unit (even units low, odd units high) made count 9 read 50.08 %
+  from either start, but those holding pairs were taken out again (last entry of this group). All figures from a study deck of both lines, their receivers and clock buffers and
   SUM on an ideal 1.639 V VREG (tt, schematic, cells of 503170e and of c847bd0).
 - **The first holding pair slowed the backward unit by 3.9 %** (lineunit, tt, b2aa718). In hold a
   disabled forward inverter still passes part of each AR edge onto fwd_n or fwd_p before AL switches,
   so every capacitance on those nodes loads the backward run. The first pair had its TL device next
   to the node, which is on in every unit below the entry, and every unit carried both pairs. The
   backward unit went from 115.50 to 119.95 ps and the mismatch from -0.22 to -3.60 %. The device next
-  to the node is now the one gated by TRB or TR, which is off below the entry, each unit carries only
+  to the node then became the one gated by TRB or TR, which is off below the entry, each unit carries only
   the pair it uses, and the entry's pn device is 0.6 um in place of 0.7 um (114.96 and 115.00 ps,
   -0.04 %, c847bd0).
 - **A count loaded into both lines at once settled slowly** (line bench, tt, c3996ea). After the
@@ -235,8 +235,9 @@ schematic unless marked as model figures.
   The capture still loads both lines at once (R10, `handoff` in `signoff/pending`).
 - **Late first A0F rise in the lineunit bench at ss_hot** (c847bd0). With the holding pairs the fall
   line's first A0F rise came at 6.88 ns, so the two metered cycles after it ended 0.5 ps past the
-  10 ns current run and the bench stopped. The current run now lasts 11.25 ns. The rise came at
-  5.78 ns before, so the held line passed its first edge a cycle later (next entry).
+  10 ns current run and the bench stopped. The current run was stretched to 11.25 ns, and is back at
+  10 ns with the pairs taken out. The rise came at 5.78 ns before, so the held line passed its first
+  edge a cycle later (next entry).
 - **Held line at count 31 closer to losing the clock at ss_hot (open).** With the holding pairs the
   narrowest A0 pulse at count 31 fell from 92.5 to 84.1 % of the half period (A0 high 724.6 against
   673.4 ps) and the fall line passed its first edge to A0F a cycle later (lineunit, ss_hot, f979606
@@ -244,8 +245,19 @@ schematic unless marked as model figures.
   the entry node carries its channel on one of its edges, and the held line amplifies the duty error at
   its input (above). A wider falling-edge device n2 in odd units (1.0 in place of 0.85 um) lost the
   clock at ss_hot altogether, and pn back at 0.7 um delayed the first edge by four cycles
-  (doc/attempts/duty_5.md, duty_6.md). Neither was taken in, and the margin at full count is not
+  (doc/attempts/duty_5.md, duty_6.md). Neither was taken in, and the margin at full count was not
   restored.
+- **Holding pairs taken out: the acquisition at tt read two counts high** (CI run of cec81af, stopped
+  after its loop runs, schematic). With the holding pairs and the retimed detector together, the tt
+  loop's capture read count 11 where the held line needs 9.65, with the launch at 12.4603 ns and the
+  freeze at 13.5089 ns, the same edges as in the runs of either change alone, which read 9. The SAR
+  had not ended by cycle 40 (final code 10, error +33.6 ps), so the loop did not lock (lock 999, against
+  35 with the retiming alone). ss_hot and ff_cold locked in 27 and 18 cycles, and the line bench read
+  48.27, 46.22 and 48.62 % (duty met at three corners). The capture's AND chain cleans only bits cut
+  off from unit 1, so the two extra bits are levels beyond the forward front that already read as
+  passed; their source is not found (review finding W3 already saw the acquisition read high at tt).
+  The pairs were taken out so that the lock rows hold, and the parity split is back
+  (`duty_by_count`).
 
 ## Phase detector
 
