@@ -38,67 +38,53 @@ loads; no block is drawn yet. Each table names the runs behind it. Rows that are
 `signoff/pending` with their reasons, and only a last line of `SIGNOFF PASS` is signed off, so this
 revision is not.
 
-The whole `.ci/run` on a clean clone of commit 7531810 (empty HOME, 2026-12-21) took 40.6 minutes and
-295 CPU-minutes (`ci_minutes`, `ci_cpu_minutes`) and ended `SIGNOFF OPEN`: every failing item is on the
-pending list. A second clean-clone run of the same tree (33b517e, which differs only in documents and
-the stage tests' harness) took 45.7 minutes and 332 CPU-minutes, so the wall-time aim of 45 minutes is
-met only in some runs, and the CPU-time aim of 250 minutes in none (`ci_run_time` in `signoff/pending`,
-three attempts in `doc/attempts/`). Earlier clean-clone runs took 115
-minutes and 502 CPU-minutes (cd86085), 51.7 and 392 (8667c66) and 49.4 and 352 (dd58e1a, where three line
-samples printed no duty, mended in 7531810); the same decks spread by 10 to 20 % in CPU time between runs
-on this machine. The planted fine-bank and detector faults were caught, and the project's own tests gave
-320 passed and 1 failed, the listed miss. Every figure in the tables below is from the run of 7531810
-unless a table names another.
+The whole `.ci/run` on a clean clone of commit f05fa43 (empty HOME, 2026-12-22) is the run behind the
+tables below unless a table names another; its wall and CPU minutes are printed at its end
+(`ci_minutes`, `ci_cpu_minutes`). That run ended `SIGNOFF FAIL` on one item alone: the pending row
+of `loop_duty`, which the run met at every corner, was still listed, and signoff fails a pending row
+under which nothing fails. The row was then taken off the list, and CI was not run again. The run of 7531810 took 40.6 minutes and
+295 CPU-minutes, and a second run of the same tree (33b517e) 45.7 and 332, so the wall-time aim of 45
+minutes is met only in some runs and the CPU-time aim of 250 minutes in none (`ci_run_time` in
+`signoff/pending`, three attempts in `doc/attempts/`). The run of f05fa43 adds the TRACK deck's longer
+run, a count-5 open loop in the blocks stage, the odd and even counts of the line bench and the
+detector's retiming stages. A clean-clone run of cec81af, which still held the entry unit's holding
+pairs, was stopped after its loop and line benches (`doc/attempts/duty_7.md`).
 
-| Bench | tt | ss_hot | ff_cold | minutes |
-|---|---|---|---|---|
-| loop, s | 1334 | 1063 | 1562 | 60 |
-| blocks, s | 407 | 321 | 425 | 45 |
-| line, s (20 mismatch samples at tt: 603 for the longest) | 294 | 279 | 359 | 40 |
-| linebuf, s | 673 | 586 | 709 | 40 |
-| standby, s | 291 | 458 | 442 | 30 |
-| fine, s | 247 | 278 | 418 | 30 |
-| det, s | 317 | 265 | 241 | 30 |
-
-Wall times of that run, from the CI log. Every ngspice run waits for one of eight shared slots, with the
-loop's decks first and the blocks bench's next, so a bench's wall time includes its wait. The blocks and
-loop benches at a corner share one run of the blocks stage: the first of the two to start runs it, and
-the other waits and reads its result from `build/blocks_stage/`, filed under a hash of everything the
-stage reads (`scripts/stage.tcl`). The line bench takes its three fine codes in one measured run. Of the
-295 CPU-minutes the line bench took 96, the loop and blocks benches 99, linebuf 28, the fine-bank fault
-24, standby 15, fine 10, det 9 and the detector fault 7. The profile behind the cuts is in
+Every ngspice run waits for one of eight shared slots, with the loop's decks first and the blocks
+bench's next, so a bench's wall time includes its wait. The blocks and loop benches at a corner share
+one run of the blocks stage (`scripts/stage.tcl`). The profile behind the cuts is in
 `doc/design_review.rst` (R30).
 
 ### Loop
 
 The loop bench runs the whole DLL on transistors for 40 cycles at 800 MHz from a preset count chosen
-for a +300 ps error, and a noiseless TRACK run beside it that starts at the codes the blocks predict.
-VREG starts where its follower carries the lines' current at the operating count. The acquisition is
-described in `doc/acquisition.md`.
+for a +300 ps error, and a noiseless TRACK run of 44 cycles beside it that starts at the count nearest
+the need and the code that the blocks predict. VREG starts where its follower carries the lines'
+current at the operating count. The acquisition is described in `doc/acquisition.md`, the detector's
+retiming in `doc/detector.md`.
 
 | Figure (loop bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Initial error, ps | | +317 | +198 | +280 |
-| Count the held line needs at code 16 / final count | | 9.5 / 9 | 2.8 / 3 | 2.6 / 3 |
+| Initial error, ps | | +319 | +320 | +282 |
+| Count the held line needs at code 16 / count read | | 9.5 / 9 | 2.8 / 3 | 2.6 / 3 |
 | Coarse lock, cycles (from the MUX switch) | coarse_lock, at most 4 | 4 (5.1) | 4 (4.9) | 3 (4.2) |
-| Lock, cycles | lock_typical (tt) and lock_corners, at most 36 | 20 | 19 | 10 |
-| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | +8.8, -8.7 | -3.9, +2.7 | +1.3, +5.7 |
-| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | 27.3, 32.4 | 32.1, 19.8 | 24.9, 20.4 |
-| Fine codes seen in the TRACK run | own row track_dither_codes, at least 2 | 4 | 2 | 4 |
-| Final code | | 25 | 21 | 11 |
-| Analog power, mW | power_analog, at most 10 at tt | 8.88 | 7.86 | 8.51 |
-| DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.7 | -1.1 | +3.2 |
-| Model against transistors, worst cycle, ps | model_agreement, at most 60 | 51.1 | 325.7 (missed) | 999 (missed) |
+| Lock, cycles | lock_typical (tt) and lock_corners, at most 36 | 35 | 27 | 18 |
+| Static error, ps (40-cycle run, TRACK run) | static_error, within ±25 | +8.7, -3.1 | +0.2, -5.1 | +1.5, -1.4 |
+| Deterministic jitter, ps p-p (40-cycle run, TRACK run) | deterministic_jitter, at most 40 | 1.7, 20.4 | 31.7, 17.2 | 24.9, 7.6 |
+| Reversals in the TRACK run | own row track_dither, at least 2 | 3 | 4 | 4 |
+| DLLCLKT duty, worst cycle, % (40-cycle run, TRACK run) | own row loop_duty, 46 to 54 | 48.69, 50.59 | 50.83, 51.41 | 49.12, 49.70 |
+| Final code / count | | 26 / 9 | 22 / 3 | 10 / 3 |
+| Analog power, mW | power_analog, at most 10 at tt | 8.93 | 7.94 | 8.56 |
+| DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.6 | -1.1 | +3.2 |
+| Model against transistors, worst cycle, ps | model_agreement, at most 60 | 52.7 | 121.9 (missed) | 999 (missed) |
 
-All from the CI run of 7531810: the schematic, and in the last row the model fitted in the same run against
-it. The analog power at tt was 9.48 mW (loop bench, schematic, commit 8bcef28) before the replica pad
-section and the lighter FBB buffer (`doc/power.md`), so the routed logic now has 1.12 mW of the 10 mW
-goal. The model and the cells part about three cycles before the freeze, where SUM is held reset and
-the MUX switches (review finding R27, `model_agreement`). Two more transistor runs lock, both on commit
-a858583 and recorded in `doc/runs/`: the loop at 533 MHz and ss_hot from +300 ps (count 11 read where
-11.3 is needed, coarse lock 4 cycles, lock 27 cycles, static error -9.6 ps) and an acquisition started
-from lock at ss_hot (`PRESET=0`, count 3, lock 19 cycles). They were not run again on the present
-replica and FBB buffer.
+All from the CI run of f05fa43: the schematic, and in the last row the model fitted in the same run
+against it. Every part now takes its first SAR step a tick after the read, because the retimed
+decision at the read tick is still the MUX edges' at k = 2 (`doc/logic.md`). That costs a tick of lock
+(tt 35 cycles, against 20 before the retiming), and at tt the SAR ends so late in the 40-cycle run that
+its jitter figure covers only the last few cycles. The TRACK run's figures are taken from its first
+reversal on. The model and the cells part before the freeze (review finding R27, `model_agreement`).
+The transistor runs at 533 MHz in `doc/runs/` (commit a858583) were not run again.
 
 ### Blocks and model
 
@@ -107,7 +93,7 @@ replica and FBB buffer.
 | Unit delay, ps | unit_delay, at most 110, stretch | 106.4 | 137.4 (missed) | 78.4 |
 | Fine range, ps | fine_range, at least 143, stretch | 299.6 | 416.2 | 188.7 |
 | Replica delay, ns | replica_delay, at most 1.0 | 0.697 | 0.991 | 0.500 |
-| Line reach, ns | line_reach, at least 1.875 | 4.19 | 5.32 | 3.06 |
+| Line reach, ns | line_reach, at least 1.875 | 4.19 | 5.31 | 3.06 |
 | VREG at the operating count, V (unloaded) | | 1.667 (1.777) | 1.654 (1.702) | 1.764 (1.835) |
 | Model lock from reset at 533 / 800 MHz, cycles | lock_reset_533, lock_reset_800, at most 400 | 131 / 132 | 172 / 132 | 131 / 131 |
 
@@ -120,31 +106,40 @@ faithful copy would give about 1.05 ns.
 
 | Figure (bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DLLCLKT duty at count 16, worst of codes 0, 16, 31, % (line) | duty, 46 to 54 | 45.7 (missed) | 40.7 (missed) | 48.5 |
-| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 12.6 | 25.7 | 8.6 |
-| Detector offset, ps (det) | own row det_offset, within ±5 | -0.42 | -0.60 | -0.31 |
+| DLLCLKT duty, worst of codes 0, 16, 31 at count 16 and code 31 at the odd and even counts beside the lock, % (line) | duty, 46 to 54 | 45.7 (missed) | 40.6 (missed) | 48.6 |
+| The same at the odd and even counts alone, % (line) | | 48.5, 48.2 | 47.4, 45.9 | 48.8, 48.6 |
+| Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 12.5 | 25.7 | 8.6 |
+| Detector offset, ps (det) | own row det_offset, within ±5 | -0.41 | -0.53 | -0.30 |
 | Wrong decisions (det) | own row det_decisions, 0 | 0 | 0 | 0 |
+| Retiming flop setup and hold margin, ps (det) | own rows early_setup and early_hold, at least 100 | 547, 313 | 219, 516 | 749, 187 |
 | Code change without a glitch (fine) | own row fine_glitch_free, 1 | 1 | 0 (missed) | 1 |
 | Standby current, uA (standby) | standby, at most 50, stretch | 80.6 (missed) | 43.0 | 199.2 (missed) |
 
-All from the CI run of 7531810 (schematic). At ss_hot the duty at code 31 loses about 6.6 % in the fine bank,
-whose banked nodes do not settle there (`fine_settling`); codes 0 and 16 give 47.5 and 47.3 %. The line
-bench takes the codes in that order in one run, and at ss_hot, where the lines' duty still drifts and a
-code creeps for several cycles after a step, codes 16 and 31 read 0.07 and 0.42 % lower than in runs of
-their own (41.1 % at code 31, `doc/failures.md`); at tt and ff_cold the two ways agree within 0.01 %. The 3
-sigma band of the line bench's 20 mismatch samples at tt runs from 40.2 to 51.0 % (duty_mismatch, not
-met); with the mismatch in the lines alone the duty spreads by 3.7 % at 3 sigma against the
-architecture's 2 % (study deck, `doc/failures.md`). The detector offset moved from about +0.04 ps with
-the lighter FBB buffer, whose mid node loads RX_R a little differently (`doc/power.md`).
+All from the CI run of f05fa43 (schematic). The odd and even counts are 9 and 10 at tt and 3 and 2 at
+ss_hot and ff_cold. At ss_hot the duty at code 31 loses about 6.6 % in the fine bank, whose banked nodes
+do not settle there (`fine_settling`). The lines' duty still moves with the count's parity
+(`duty_by_count`): holding the node above the entry at its idle level met the duty row at every corner
+(48.27, 46.22 and 48.62 %, CI run of cec81af) but was taken out, because with the retimed detector the
+tt acquisition then read two counts high (`doc/attempts/duty_7.md`). The 3 sigma band of the line
+bench's 20 mismatch samples at tt is printed by the same run (duty_mismatch, not met; 40.2 to 51.0 %
+in the run of 7531810). The retiming flop misses its setup row at the slow_cold crossing (-7.8 ps,
+`retiming_crossings`), which CI does not run.
+
+### Count handoff
+
+A count step in TRACK still sends one DLLCLKT edge out with the new fine code and the old count (R25,
+`handoff` in `signoff/pending`). Per-line count registers with an edge-pointer code take were built on
+the branch `handoff` and not taken in: the count-up handoff was clean at tt, the count-down one took its
+code late, ss_hot at 800 MHz lost an edge, and the bench took 17 to 22 CPU-minutes a corner
+(`doc/attempts/handoff_1.md`, `doc/runs/handoff_ss_hot_533.txt`).
 
 ### Logic
 
 The logic bench (Verilator, `logic_bench`) runs 74 cases around its loop model with the fitted
-parameters of `model/params_*.inc` and fails 1, `temperature_walk_ff_cold_800`, listed in `tests/misses`
-with its cause: the case checks the error on the tick its drift stops, where TRACK lags a ramp of
-0.81 ps a tick by one LSB plus 0.2 ps (`doc/logic.md`). The Icarus reset test (`logic_reset`) finds no
-unknown output, and the re-acquisition test (`reacquire`) no failure. These are from the CI run of
-7531810.
+parameters of `model/params_*.inc` and fails 1, `temperature_walk_ss_hot_533`, listed in `tests/misses`
+with its cause: the case checks the error on the tick its drift stops, where TRACK lags a ramp by one
+LSB plus 0.45 ps (`doc/logic.md`). The Icarus reset test (`logic_reset`) finds no unknown output, and
+the re-acquisition test (`reacquire`) no failure. These are from the CI run of f05fa43.
 
 ## Planted faults
 
@@ -157,7 +152,7 @@ drawn line16.
 |---|---|---|---|
 | `calibrate_accepts_small_unit` | CALIBRATE checks only the upper limit of the unit in codes | `logic_bench` | 4 failed cases: `bank_unit_2_codes` at all three corners and the listed miss (1 listed miss without the fault, 2026-12-21) |
 | `fine_stages_wide` | fine-bank stage 1 and stage 2 drawn four times as wide | `lock_reset_800` | LSB 2.51 ps (tt) and 3.95 ps (ss_hot), against 13.03 ps without the fault at ss_hot; the model does not lock from reset at 800 MHz (999 cycles, 122 without the fault at ss_hot) |
-| `det_fb_pmos_narrow` | the PMOS of the second FB inverter in the detector drawn at the NMOS width | `det_offset` | EARLY never asserted over the ±16 ps search, so `det_offset_ps` is 491.5 and 16 of 32 decisions are wrong (tt and ff_cold) |
+| `det_fb_pmos_narrow` | the PMOS of the second FB inverter in the detector drawn at the NMOS width | `det_offset` | the decision never flips over the ±16 ps search, so `det_offset_ps` is 491.4 and 32 decisions are wrong (tt, on the retimed detector) |
 
 The figures in the table are from the schematic, run on patched and clean copies on 2026-12-20 with
 `signoff sim signoff/dll.toml blocks --corner tt` and `--corner ss_hot` (fine bank),
@@ -214,8 +209,8 @@ under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/
 | `rtl/` | `dll_ctrl.sv`, the control logic |
 | `tb/` | the Verilator logic bench with its loop model, and the Icarus reset testbench |
 | `model/` | the behavioural loop (XSPICE delays and `dll_ctrl` through `d_cosim`) and its fitted parameters |
-| `scripts/` | Tcl: `dll_bench.tcl` (blocks and loop benches), `stage.tcl` (the blocks stage those two share), `decks.tcl` (benches made of decks that run side by side), `loop.tcl`, `model_fit.tcl`, `acquisition.tcl`, `spice.tcl`, `measure.tcl`, the logic runners; `cpu_time.py`, which times the CI run |
+| `scripts/` | Tcl: `dll_bench.tcl` (blocks and loop benches), `stage.tcl` (the blocks stage those two share), `decks.tcl` (benches made of decks that run side by side), `det_bench.tcl` (the det bench and its retiming margins), `loop.tcl`, `model_fit.tcl`, `acquisition.tcl`, `spice.tcl`, `measure.tcl`, the logic runners; `cpu_time.py`, which times the CI run |
 | `tests/` | known-answer tests of the measurements and the logic; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | `dll.toml`, the locked limits and the pending list |
 | `crossings/` | `dll_crossings.toml`, the tt corners at both passive corners, which CI does not run |
-| `doc/` | design review table, design failures, the acquisition and logic notes, and recorded runs |
+| `doc/` | design review table, design failures, the acquisition, detector and logic notes, recorded attempts at missed rows, and recorded runs |
