@@ -40,7 +40,10 @@ revision is not.
 
 The whole `.ci/run` on a clean clone of commit f05fa43 (empty HOME, 2026-12-22) is the run behind the
 tables below unless a table names another; its wall and CPU minutes are printed at its end
-(`ci_minutes`, `ci_cpu_minutes`). That run ended `SIGNOFF FAIL` on one item alone: the pending row
+(`ci_minutes`, `ci_cpu_minutes`): 54.4 and 413. The loop bench took 18.5, 30.4 and 32.4 minutes wall at
+tt, ss_hot and ff_cold, the line bench's longest mismatch sample 17.1, and linebuf 12.5 to 14.9. The
+planted fine-bank and detector faults were caught, and the project's own tests gave 356 passed and 1
+failed, the listed miss. That run ended `SIGNOFF FAIL` on one item alone: the pending row
 of `loop_duty`, which the run met at every corner, was still listed, and signoff fails a pending row
 under which nothing fails. The row was then taken off the list, and CI was not run again. The run of 7531810 took 40.6 minutes and
 295 CPU-minutes, and a second run of the same tree (33b517e) 45.7 and 332, so the wall-time aim of 45
