@@ -910,3 +910,60 @@ points, because each point at a larger cap takes more Newton iterations and more
   `needed_count` reads 0.83 in place of about 10.5. The CK-to-replica errors of the two decks differ by the
   expected four units, so the pairing of replica edges with the CK edges that made them slipped by one
   period in the count-4 deck. The rows of the bench are not affected, and the loop's preset is.
+
+## Count handoff (branch handoff, not merged)
+
+- **One edge with the new fine code and the old count at a handoff** (handoff bench, schematic).
+  The logic moves the count and the code on the same LCLK tick. FINE takes the code on its next output
+  fall, while the count passes the flop, the LD buffers, the jam and the T drivers and reaches both lines
+  at once, 354 to 615 ps after LD. The first edge after the code change therefore leaves with the new
+  code and the old count, as the model found, and the lines then change count wherever T12 lands in the
+  ICLK cycle. Figures from `signoff sim signoff/dll.toml handoff --corner C` (2026-12-21, count 11 to
+  12, code 31 to 20):
+
+  | Corner | Code, count after ICLK rise (ps) | Edges against the start (ps) | Worst step (ps) | Missing | Worst duty (%) | Settled shift (ps) |
+  |---|---|---|---|---|---|---|
+  | tt | 667, 1199 | -108, +46 | 154 | 0 | 43.8 | +3.5 |
+  | ss_hot | -311, 388 | -114, one edge lost, +84 | 1507 | 1 | 22.4 | +77 |
+  | ff_cold | 491, 914 | -68, +9 | 78 | 0 | 46.6 | +11.3 |
+
+  At ss_hot the code moved before the ICLK rise that the count followed. Count registers
+  (`cells/linereg.sp`, branch `handoff`, not merged, `doc/attempts/handoff_1.md`) gave each line its own count, taken in that line's quiet clock phase, and
+  held the code back until the A0R rise of the last old-count edge, found with two edge pointers. The
+  entries below are the failures met while building them.
+- **Count register windows late** (handoff bench, tt, schematic). The first count registers opened
+  their pass gates from ICLK through two buffers and a NOR, with 18 fF straps and 0.42 um pass gates.
+  The window came about 500 ps after the ICLK fall, LINE_R's count moved during the next ICLK high
+  phase, and one DLLCLKT edge was lost. Each pass-gate side now comes from one NOR or NAND on ICLK or
+  ICLKB, and the pass gates are 0.84 and 1.26 um wide. The same run showed a write-pointer flop
+  switching on a clock fall, because its buffered clock had slow edges, and that buffer is now larger.
+- **A late LD at ss_hot** (handoff bench, ss_hot, schematic). LD reached the first sampling flop
+  170 ps before an ICLK rise, and the flop's output came 625 ps after the rise. LINE_R's window then
+  opened late, its count moved 60 ps after the next ICLK rise, and three edges were lost over the two
+  handoffs. A synchronizing flop now sits ahead of the three sampling flops, which costs one cycle.
+- **Handoff marked one edge late in the bench** (handoff bench, tt, schematic). ICLKB is high at time 0,
+  so the write pointer's first TSPC flop starts in evaluation, and it counted once at time 0 although
+  its output was set to zero. Every handoff was then marked one edge late, and the first new-count
+  edge left with the old code (+128 ps up and -167 ps down at tt). The branch's bench and loop deck set
+  that flop's dynamic nodes as well. In operation the acquisition clears both pointers.
+- **Down handoff not clean yet** (handoff bench, schematic, open). With the count registers the up
+  handoff at tt leaves one step of +17.4 ps, which is its settled shift, but the down handoff's first
+  new-count edge comes out -61 ps and the next +69 ps. That edge got about half of the code step, as
+  if only one of FINE's two banked nodes took the new code. The code reached FINE 1.71 ns after LINE_R's
+  load in the down handoff against 1.09 ns in the up one, about the time of that edge's own A0R rise,
+  where the take should follow the A0R rise before it. The cause is not found. At ss_hot the down
+  handoff lost one edge (a step of 1186 ps) and the up handoff's first edge after it moved +207 ps, with
+  the window ending one edge later, because the synchronizing flop adds a cycle and the bench's window
+  of seven cycles after T12 no longer reaches the settled edges there. Figures from `signoff sim
+  signoff/dll.toml handoff --corner tt` and `--corner ss_hot` on 8de3d71 (schematic).
+- **Settled shift of a handoff** (handoff bench, tt, schematic). With the code stepped by the corner's
+  unit over LSB (11 at tt, from the blocks bench), the delay settles +16.0 ps later after the up
+  handoff and +8.6 ps later after the down one, against an ideal of about 0. Both are positive, so the
+  eleven codes below 31 move the delay by less than a unit and the eleven above 0 by more. The bank's
+  step near its rails differs from the mean LSB behind unit_lsb. At 533 MHz and ss_hot (code step 9,
+  `doc/runs/handoff_ss_hot_533.txt`, b3b2729) the up handoff leaves one clean step of +91.1 ps and
+  settles +85.8 ps late, and the down one settles -40.8 ps early. Against a unit of about 137 ps the
+  nine codes below 31 then give about 5.7 ps a code and the nine above 0 about 10.7, where the static
+  LSB is 13.4 ps, so the bank's compressed top (`fine_settling`) is the main part of the earlier +77 ps.
+  A code step taken from the bank's own step near each rail, or a settled bank, would remove it.
+  Neither was built.
