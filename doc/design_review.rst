@@ -766,3 +766,22 @@ count-down entry switch; the load request against the latch window; equal loads 
 ICLK and ICLKB and on A0R and A0F; TRACK's stability with the added cycle of latency; the model's fixed
 latency. Not checked: the loop, line, handoff, standby and power benches with the count registers, the
 det bench at fast_hot_low, ICLK to LCLK at ff_cold, and the logic's timing, as no flow exists.
+
+Review of the results text
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The README omitted the CK levels behind the static error and the count behind the standby
+       figures, and gave ss_hot code-31 duty read before FINE settled.
+     - Moderate
+     - Conditions stated, unsettled figures withdrawn.
+     - Text only, no bench.

@@ -81,6 +81,11 @@ retiming in `doc/detector.md`.
 | DLLCLKB fall against DLLCLKT rise, ps | own row dllclkb_complement, within ±20 | -3.6 | -1.1 | +3.2 |
 | Model against transistors, worst cycle, ps | model_agreement, at most 60 | 52.7 | 121.9 (missed) | 999 (missed) |
 
+The static error holds for the benches' clock: CK and CKB each swing from 0.5 to 1.0 V (crossing at
+0.75 V) with 100 ps edges, through 40 ohm into 0.3 pF. It moves with the CK crossing, swing and edge
+rate, because RX_R sees the replica pads and not CK, and a CK crossing at 0.90 V fails the ±25 ps row
+at ss_hot. No bench of the project moves the CK levels.
+
 All from the CI run of f05fa43: the schematic, and in the last row the model fitted in the same run
 against it. Every part now takes its first SAR step a tick after the read, because the retimed
 decision at the read tick is still the MUX edges' at k = 2 (`doc/logic.md`). That costs a tick of lock
@@ -109,24 +114,31 @@ faithful copy would give about 1.05 ns.
 
 | Figure (bench) | Row and limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| DLLCLKT duty, worst of codes 0, 16, 31 at count 16 and code 31 at the odd and even counts beside the lock, % (line) | duty, 46 to 54 | 45.7 (missed) | 40.6 (missed) | 48.6 |
-| The same at the odd and even counts alone, % (line) | | 48.5, 48.2 | 47.4, 45.9 | 48.8, 48.6 |
+| DLLCLKT duty, worst of codes 0, 16, 31 at count 16 and code 31 at the odd and even counts beside the lock, % (line) | duty, 46 to 54 | 45.7 (missed) | missed, not read settled | 48.6 |
+| The same at the odd and even counts alone, % (line) | | 48.5, 48.2 | not read settled | 48.8, 48.6 |
 | Output delay movement for 50 mV at 20 MHz on VDDL, ps p-p (linebuf) | supply_ripple, at most 40 | 12.5 | 25.7 | 8.6 |
 | Detector offset, ps (det) | own row det_offset, within ±5 | -0.41 | -0.53 | -0.30 |
 | Wrong decisions (det) | own row det_decisions, 0 | 0 | 0 | 0 |
 | Retiming flop setup and hold margin, ps (det) | own rows early_setup and early_hold, at least 100 | 547, 313 | 219, 516 | 749, 187 |
 | Code change without a glitch (fine) | own row fine_glitch_free, 1 | 1 | 0 (missed) | 1 |
-| Standby current, uA (standby) | standby, at most 50, stretch | 80.6 (missed) | 43.0 | 199.2 (missed) |
+| Standby current with count 16 held, uA (standby) | standby, at most 50, stretch | 80.6 (missed) | 43.0 | 199.2 (missed) |
 
 All from the CI run of f05fa43 (schematic). The odd and even counts are 9 and 10 at tt and 3 and 2 at
-ss_hot and ff_cold. At ss_hot the duty at code 31 loses about 6.6 % in the fine bank, whose banked nodes
-do not settle there (`fine_settling`). The lines' duty still moves with the count's parity
+ss_hot and ff_cold. At ss_hot the line bench reads code 31 before the fine bank's banked nodes have
+settled (`fine_settling`), so its ss_hot readings are not given. Settled, the duty at ss_hot and code 31
+fails the row by a wider margin than those readings, and no bench of the project times it settled yet.
+The lines' duty still moves with the count's parity
 (`duty_by_count`): holding the node above the entry at its idle level met the duty row at every corner
 (48.27, 46.22 and 48.62 %, CI run of cec81af) but was taken out, because with the retimed detector the
 tt acquisition then read two counts high (`doc/attempts/duty_7.md`). The 3 sigma band of the line
 bench's 20 mismatch samples at tt is printed by the same run (duty_mismatch, not met; 40.2 to 51.0 %
 in the run of 7531810). The retiming flop misses its setup row at the slow_cold crossing (-7.8 ps,
 `retiming_crossings`), which CI does not run.
+
+The standby figures are for count 16 and code 16, which the standby bench holds. The current depends
+on the held count, most of it on VDDL, and at tt's operating count (9) it is clearly higher than at
+count 16, so the stretch row is missed by more there. No bench of the project holds the operating count
+in standby.
 
 ### Count handoff
 
